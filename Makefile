@@ -1,0 +1,56 @@
+# calroot build: netlists from the schematics, the sequencer from its RTL,
+# then the tests and sign-off.
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+CELLS := gm_cell mirrors clamp bias lshift vcmgen outbuf hvshift lvshift
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQ := build/seq/sequencer.spice
+COSIM := build/seq/sequencer_cosim
+
+.PHONY: all netlists seq sim check signoff test clean
+
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem; CI runs with an empty HOME
+build/xschem/.home/.xschem:
+	mkdir -p $@
+
+build/xschem/%.spice: xschem/%.sch | build/xschem/.home/.xschem
+	rm -f $@
+	HOME=$(abspath build/xschem/.home) xschem -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile xschem/xschemrc -o $(abspath build/xschem) -N $*.spice $< >build/xschem/$*.log 2>&1 || true
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+seq: $(SEQ) $(COSIM)
+
+# digital model of the same RTL for benches that only need the logic to act
+$(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+$(SEQ): rtl/sequencer.sv synth/sequencer.ys
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/sequencer.ys
+	@grep -qi '^\.subckt sequencer' $@ || { echo "yosys gave no sequencer netlist"; exit 1; }
+
+# the main job: the ac bench at typical
+sim: all
+	signoff sim signoff/calroot.toml ac --corner tt
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/calroot.toml
+
+test: all check signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+* calroot thd: 300 mVpp at 20 kHz after a wake-up, mid trim code
+.param tramp=1u ten=2u toff=1 code=8
+.include benches/harness.inc
+.include benches/logic_cosim.inc
+VSIG vins vcmb DC 0 SIN(0 0.15 20k 22u)
+.option method=gear reltol=1e-4
+.save v(vout) v(ready)
+
+.control
+tran 20n 172u 0 50n uic
+meas tran ready_at when v(ready)=0.6 rise=1
+if ready_at > 0
+  write thd.raw v(vout)
+end
+.endc
+.end
