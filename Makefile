@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/sequencer.spice
 COSIM := build/seq/sequencer_cosim
 
-.PHONY: all netlists seq sim check signoff test clean
+.PHONY: all netlists seq sim check signoff test wakeup-cells clean
 
 all: netlists seq
 
@@ -44,11 +44,18 @@ $(SEQ): rtl/sequencer.sv synth/sequencer.ys
 sim: all
 	signoff sim signoff/calroot.toml ac --corner tt
 
+# the wake-up with the sequencer as kit cells, too long for CI
+wakeup-cells: all
+	signoff sim signoff/calroot.toml wakeup_cells --corner tt
+
 check:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the included limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/calroot.toml
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: all check signoff
 

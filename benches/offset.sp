@@ -7,12 +7,12 @@ VSIG vins vcmb DC 0
 .save v(vout) v(vin) v(ready)
 
 .control
-tran 20n 30u uic
+tran 20n 22u uic
 meas tran ready_at when v(ready)=0.6 rise=1
-meas tran vout_avg avg v(vout) from=28u to=30u
-meas tran vin_avg avg v(vin) from=28u to=30u
+meas tran vout_avg avg v(vout) from=21u to=22u
+meas tran vin_avg avg v(vin) from=21u to=22u
 let offset = 1000*(vout_avg - vin_avg)
-if ready_at > 0
+if ready_at lt 20u
   echo "offset_mv = $&offset"
 end
 .endc

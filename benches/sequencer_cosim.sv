@@ -7,10 +7,18 @@ module sequencer_cosim (
   output logic [2:0] outputs
 );
 
+  // An edge crosses the bridge's threshold band as 0-x-1, which Verilog counts as
+  // two edges, so an unknown input is taken as 0.
+  logic clk, en, bgood;
+
+  assign clk   = inputs[2] === 1'b1;
+  assign en    = inputs[1] === 1'b1;
+  assign bgood = inputs[0] === 1'b1;
+
   sequencer logic_core (
-    .clk   (inputs[2]),
-    .en    (inputs[1]),
-    .bgood (inputs[0]),
+    .clk   (clk),
+    .en    (en),
+    .bgood (bgood),
     .pd    (outputs[2]),
     .clamp (outputs[1]),
     .ready (outputs[0])

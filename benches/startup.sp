@@ -14,7 +14,7 @@ meas tran i0_at find i0 at=12u
 meas tran i0_off find i0 at=1.9u
 let i0_ua = 1e6*abs(i0_at)
 let i0_off_ua = 1e6*abs(i0_off)
-if t_en < 2.1u
+if t_en lt 2.1u
   echo "i0_ua = $&i0_ua"
   echo "i0_off_ua = $&i0_off_ua"
 end

@@ -9,7 +9,7 @@ VSIG vins vcmb DC 0 SIN(0 0.15 20k 22u)
 .control
 tran 20n 172u 0 50n uic
 meas tran ready_at when v(ready)=0.6 rise=1
-if ready_at > 0
+if ready_at lt 21u
   write thd.raw v(vout)
 end
 .endc

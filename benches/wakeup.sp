@@ -1,19 +1,20 @@
 * calroot wakeup: supplies ramp with EN low and the state nodes at 0 V, then EN rises;
-* times count from EN, errors are against the settled output
+* times count from EN, errors are against the settled output. The sequencer runs as
+* its RTL in d_cosim; wakeup_cells.sp is the same run with the kit cells.
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
-.include build/seq/sequencer.spice
+.include benches/logic_cosim.inc
 VSIG vins vcmb DC 0
 .option method=gear reltol=1e-4
 .save v(vout) v(ready) v(en) v(xdut.u) v(xdut.clamp) v(xdut.v1) v(xdut.v2)
 
 .control
-tran 20n 40u uic
+tran 20n 30u uic
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_release when v(xdut.clamp)=1.5 fall=1
-meas tran vfinal avg v(vout) from=38u to=40u
-meas tran ufinal avg v(xdut.u) from=38u to=40u
+meas tran vfinal avg v(vout) from=28u to=30u
+meas tran ufinal avg v(xdut.u) from=28u to=30u
 meas tran vout_ready find v(vout) at=t_ready
 meas tran u_release find v(xdut.u) at=t_release
 let err = abs(v(vout) - vfinal)

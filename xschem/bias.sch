@@ -370,3 +370,20 @@ C {sg13g2_pr/cap_cpara.sym} 1040 3000 0 0 {name=W8 model=cparasitic C=20f spicep
 C {lab_pin.sym} 1040 2970 0 1 {name=l222 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1040 3030 0 1 {name=l223 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1110 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MPU0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=lpu0d sig_type=std_logic lab=IB0}
+C {lab_pin.sym} 1980 0 0 0 {name=lpu0g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2020 -30 0 1 {name=lpu0s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 0 0 1 {name=lpu0b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 0 0 0 {name=MPU1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2440 30 0 1 {name=lpu1d sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 2400 0 0 0 {name=lpu1g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2440 -30 0 1 {name=lpu1s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2440 0 0 1 {name=lpu1b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 0 0 0 {name=MPU2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 30 0 1 {name=lpu2d sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 2820 0 0 0 {name=lpu2g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2860 -30 0 1 {name=lpu2s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2860 0 0 1 {name=lpu2b sig_type=std_logic lab=VDD}
+T {power-down pull-up on the cell outputs: the cells hold IB at VDD, so their followers} 2070 -60 0 0 0.2 0.2 {}
+T {and E pull-ups carry nothing (22 uA at ff 125 C without it)} 2070 -45 0 0 0.2 0.2 {}

@@ -74,3 +74,73 @@ package) and reports the least damping ratio of the fitted poles.
 A deck whose `.save` list names only the transient nodes runs `.noise` with no
 vectors ("no data saved for Noise analysis"). The noise deck calls
 `save all` just before the noise analysis.
+
+## Transients started from the powered operating point
+
+The harness gave every supply and control source its final value as DC value,
+so that an operating point sees the IP awake. ngspice 45 also uses the DC value
+for the operating point that starts a transient ("dc value used for op instead
+of transient time=0 value"), so the first transients began powered and then
+saw the supply jump to 0 V at t = 0+.
+
+Fix: every transient bench runs with `uic`, so it starts with all nodes at 0 V
+and the sources at their values at t = 0, and shows the supply ramp and the
+bias start-up.
+
+## Kit-cell flip-flops stop the transient
+
+The synthesised sequencer, and even one `sg13g2_dfrbpq_1` toggling as a
+divider, stopped with "timestep too small" at a clock edge with the default
+tolerances, whether the inputs came through 2 kOhm or 1 Ohm and with any of
+cshunt, gmin, itl4, trap or backward Euler. Only a tight charge tolerance
+(`chgtol=1e-16`, `trtol=1`) and a 2 ns maximum step got through, and then the
+sequencer alone took 18 to 37 minutes for 22 us.
+
+Fix: the benches that need the sequencer's own transistors (wakeup, supply and
+powerdown) keep it as kit cells with those settings. The other transient
+benches run the same RTL as a digital model through d_cosim, and the
+small-signal benches use the woken state built from kit inverters. See the
+next two entries.
+
+## d_cosim runs once per ngspice session
+
+A deck that ran a transient with the d_cosim sequencer and then an operating
+point and an AC sweep got "This VVP simulation has already run and can not be
+reused" in the second analysis, and the model's ports vanished.
+
+Fix: no deck runs more than one analysis with the digital model.
+
+## An operating point cannot pick a flip-flop's state
+
+With the kit-cell sequencer in an `.op`, nodesets on its outputs did not
+survive gmin stepping, and the clamp shifter came out closed (3.3 V on CLAMP),
+which ties both state nodes to U. The ac bench then measured a response that
+bypassed the filter.
+
+Fix: the small-signal benches (ac, noise, stability, trim) use the sequencer's
+woken state built from kit inverters driven by EN, and each of them checks at
+its operating point that the clamp is open, PD is low, the bias delivers I0
+and both state nodes sit within 20 mV of U before it sweeps.
+
+## 26 uA in power-down at the fast corner
+
+The first whole-IP powerdown run at ff, 125 C gave 24.3 uA on VDD and 1.5 uA on
+VDDD. In power-down the bias's outputs let each cell's IB node float down, so
+the follower M5 conducted and the E pull-up carried about 7 uA in every cell.
+The VDDD part is the leakage of the sequencer's 14 kit flip-flops.
+
+Fix: the bias pulls IB0, IB1 and IB2 to VDD in power-down (a 1/0.45 um pMOS
+each, gate on the inverted PD), which turns M5 and M1 off. An analog-only run
+at ff, 125 C now draws 28 nA on VDD in power-down (21.9 uA before). The
+flip-flop leakage is left as it is, since the total stays under 2 uA.
+
+## Digital model counting too fast
+
+With the sequencer in d_cosim, READY rose 15.8 us after EN instead of 17.2 us.
+The adc_bridge gives an unknown level while a 20 ns edge crosses its threshold
+band, and Verilog counts 0-x-1 as two rising edges, so some clock cycles were
+counted twice.
+
+Fix: the d_cosim wrapper takes an unknown input as 0. The model now gives
+CLAMP at 8.26 us and READY at 17.26 us after EN at typical, against 8.22 us
+and 17.22 us for the kit cells.
