@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/sequencer.spice
 COSIM := build/seq/sequencer_cosim
 
-.PHONY: all netlists seq sim check signoff test wakeup-cells clean
+.PHONY: all netlists seq sim check signoff test wakeup-cells op-guess clean
 
 all: netlists seq
 
@@ -47,6 +47,13 @@ sim: all
 # the wake-up with the sequencer as kit cells, too long for CI
 wakeup-cells: all
 	signoff sim signoff/calroot.toml wakeup_cells --corner tt
+
+# regenerates benches/op_guess.inc, the operating-point guess of the small-signal
+# benches, from a power-up transient at the slow corner; run after a circuit change
+GUESS_RUN := build/signoff/calroot.sim.op_guess/spec/op_guess/slow
+op-guess: all
+	signoff sim signoff/calroot.toml op_guess --corner slow
+	$(PYTHON) benches/op_guess.py $(GUESS_RUN)/op_guess.txt benches/op_guess.inc
 
 check:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,6 @@ XENB ENB EN VDDD VSS sg13g2_inv_1
 XREADY READY ENB VDDD VSS sg13g2_inv_1
 .ends sequencer
 
-* Starting guesses near the woken state, so Newton converges without source
-* stepping, which can fall back to a transient that leaves the bias unstarted
-.nodeset v(xdut.xbias.ngate)=0.9 v(xdut.xbias.ncopy)=0.9 v(xdut.xbias.pgate)=2.1
-.nodeset v(xdut.u)=0.9 v(xdut.v1)=0.9 v(xdut.v2)=0.9 v(vcm)=1.7 v(vout)=1.7
+* Starting guesses for the operating point: the end state of a power-up
+* transient at the slow corner, where ngspice's own search fails without them
+.include benches/op_guess.inc

@@ -1,7 +1,11 @@
 * calroot trim: the response at every code, at the run's temperature and supply
 * and at 27 C and 3.3 V; the post step computes the code from the mid-code
 * cut-off at 27 C (f goes as 1/R), checks its two neighbours and reports the
-* cut-off at the run's temperature
+* cut-off at the run's temperature.
+* Each code is set by alterparam and reset, so the operating-point guess of
+* op_guess.inc follows the code (the guess holds the trim switches' states).
+* A code whose operating point has no working filter (gain at 10 kHz off
+* unity by more than 10 %) writes no file, and the post then fails.
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
 .include benches/logic_woken.inc
@@ -22,29 +26,26 @@ echo "u_op_v = $&u_op_v"
 let woken = clamp_op lt 0.3 and pd_op lt 0.3 and i0_op gt 1e-6 and error1 lt 0.02 and error2 lt 0.02
 if woken
   * every code at the run's conditions, then at 27 C and 3.3 V
-  let vddd_run = @vddd[dc]
-  set logic = "$&vddd_run"
   foreach pass 1 2
     set point = run
     if $pass = 2
       set point = nominal
-      option temp=27
-      alter vdd dc=3.3
-      alter vddd dc=1.2
-      alter vens dc=1.2
-      set logic = 1.2
+      alterparam vdd = 3.3
+      alterparam vddd = 1.2
     end
     foreach trimcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let level3 = $logic*floor($trimcode/8)
-      let level2 = $logic*(floor($trimcode/4) - 2*floor($trimcode/8))
-      let level1 = $logic*(floor($trimcode/2) - 2*floor($trimcode/4))
-      let level0 = $logic*($trimcode - 2*floor($trimcode/2))
-      alter vt3s dc = $&level3
-      alter vt2s dc = $&level2
-      alter vt1s dc = $&level1
-      alter vt0s dc = $&level0
+      alterparam code = $trimcode
+      reset
+      if $pass = 2
+        option temp=27
+      end
       ac dec 40 10k 2meg
-      write trim_{$point}_{$trimcode}.raw v(vout)
+      let gain_low = mag(v(vout)[0])
+      if gain_low gt 0.9 and gain_low lt 1.1
+        write trim_{$point}_{$trimcode}.raw v(vout)
+      else
+        echo "code $trimcode at $point: no working filter (gain $&gain_low at 10 kHz)"
+      end
     end
   end
 end

@@ -125,4 +125,4 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
      - Not built yet: once drawn, the core's own configuration of kind
        analog runs the whole-IP benches with the extracted core in place and
        holds them to every transistor row of the locked table.
-     - Pending (corners): key ``core_layout``.
+     - Pending (corners): key ``core-layout``.

@@ -60,18 +60,18 @@ slow (ss, 3.0 V, -40 C, worst-case resistors and capacitors) and fast (ff,
 | row | limit | result | bench |
 |---|---|---|---|
 | -3 dB frequency, typical, mid code | 190 to 210 kHz | 201.8 kHz | `ac` |
-| Q of the dominant pole pair | 0.64 to 0.78 | 0.707 tt, 0.714 fast, no figure at slow | `ac` |
-| -3 dB frequency, trimmed, -40 to 125 C | 170 to 230 kHz | tt 191.5 to 206.8 (code 8), fast 204.5 to 219.8 (code 15), slow 189.2 at 125 C (code 1), no figure at -40 and 27 C | `trim` |
-| -3 dB frequency, trimmed, 3 sigma of mismatch | 170 to 230 kHz | 186.1 to 210.0 kHz (tt, -40 and 125 C) | `trim` |
-| output offset, mean and 3 sigma | 15 mV | 18.3 mV (fast), sigma 5.5 mV, missed | `offset` |
+| Q of the dominant pole pair | 0.64 to 0.78 | 0.707 tt, 0.699 slow, 0.714 fast | `ac` |
+| -3 dB frequency, trimmed, -40 to 125 C | 170 to 230 kHz | tt 191.5 to 206.8 (code 8), slow 189.2 to 206.1 (code 1), fast 204.5 to 219.8 (code 15) | `trim` |
+| -3 dB frequency, trimmed, 3 sigma of mismatch | 170 to 230 kHz | 186.6 to 209.8 kHz (tt, -40 and 125 C) | `trim` |
+| output offset, mean and 3 sigma | 15 mV | -18.4 tt, -18.8 slow, -18.2 fast, sigma 5.8 mV, missed | `offset` |
 | THD, 300 mVpp at 20 kHz | -40 dB | -47.7 tt, -43.5 slow, -53.4 fast | `thd` |
-| output noise, 1 kHz to 1 MHz | 250 uVrms | 156 tt, 188 fast, no figure at slow | `noise` |
+| output noise, 1 kHz to 1 MHz | 250 uVrms | 156 tt, 133 slow, 188 fast | `noise` |
 | active supply current, typical | 700 uA | 309 uA (VDD 304, VDDD 5.1) | `supply` |
 | power-down current, fast, 125 C | 2 uA | 1.71 uA (VDD 0.19, VDDD 1.51) | `powerdown` |
-| output settled after EN | 20 us | 8.3 us tt | `wakeup` |
-| READY after EN | 20 us | 17.3 us tt | `wakeup` |
-| output error at READY | 1 % | 0.0003 % tt | `wakeup` |
-| least damping ratio | 0.4 | 0.52 tt, 0.50 fast, no figure at slow | `stability` |
+| output settled after EN | 20 us | 8.3 tt, 3.8 slow, 8.3 fast | `wakeup` |
+| READY after EN | 20 us | 17.3 at every corner | `wakeup` |
+| output error at READY | 1 % | 0.0003 % at every corner | `wakeup` |
+| least damping ratio | 0.4 | 0.52 tt, 0.54 slow, 0.50 fast | `stability` |
 | I0 10 us after EN | 0.5 uA | 4.45 tt, 3.44 slow, 6.46 fast | `startup` |
 | dynamic range, stretch | 60 dB | 56.7 dB tt, missed | `noise` |
 | model rows, sequencer bench and flow | | not built yet | |
@@ -81,12 +81,14 @@ The design's own rows: I0/g of a cell on the real bias is 0.32 V at typical,
 nodes were charged is 1.71 uA (`powerdown`); THD at slow, 125 C, 3.0 V and
 trim code 0 is -41.6 dB (`thd`, row `thd_headroom`).
 
-The small-signal benches find no operating point at the slow corner: ngspice's
-Newton iteration, gmin and source stepping fail there and its transient
-fallback leaves the bias unstarted, so those benches refuse to sweep. The
-transient benches start the same circuit at slow without trouble.
+The small-signal benches (ac, noise, stability, trim) start ngspice's operating
+point from a guess, the end state of a power-up transient at the slow corner
+(`benches/op_guess.inc`, made by `make op-guess`); without it no operating
+point converges at slow. The trim range has little margin at the process
+corners: the slow corner takes code 1 and the fast corner code 15, the last
+code.
 
-VCM sits at 1.65 V at typical (1.79 V slow, 1.50 V fast), lower than the 2.0 V
+VCM sits at 1.65 V at typical (1.82 V slow, 1.56 V fast), lower than the 2.0 V
 first planned, because the replica followers run at low overdrive for offset.
 
 ## Sign-off
@@ -106,6 +108,7 @@ Yosys, Icarus Verilog and `signoff`) are those of the machine image.
 |---|---|
 | `make sim` | builds everything and runs the main job, the `ac` bench at typical, printing `f3db_khz` and `q` |
 | `make check` | the tests of the measurement code |
+| `make op-guess` | after a circuit change: reruns the power-up transient at the slow corner and rewrites `benches/op_guess.inc` |
 | `make test` | builds everything, runs the tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
 Leaf cells are xschem schematics in `xschem/`; `spice/core.spice` and
@@ -121,12 +124,12 @@ On this machine, with one ngspice thread a run and eight runs at once:
 
 | run | time |
 |---|---|
-| one `trim` sample at typical (32 AC sweeps: 16 codes at two conditions) | 97 s alone, about 2 min with eight at once |
+| one `trim` sample at typical (32 AC sweeps: 16 codes at two conditions, each set by alterparam and reset) | about 47 s of CPU; the 63 `trim` runs at typical took 6.8 min with eight at once |
 | one `wakeup` run at typical, sequencer as its RTL in d_cosim | 52 s |
-| one `wakeup` run at typical, sequencer as kit cells (`make wakeup-cells`) | WAKEUP_CELLS |
+| one `wakeup` run at typical, sequencer as kit cells (`make wakeup-cells`) | not finished: a run was stopped after 52 min |
 | one `supply` run (kit cells, 6.2 us) | about 20 min |
 | one `powerdown` run (kit cells, 10 us) | about 15 min |
-| whole `signoff run` | CI_TIME |
+| whole `.ci/run` (build, tests and `signoff run`) | 2213 s for the version before the operating-point guess; about the same expected now |
 
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than

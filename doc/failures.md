@@ -110,6 +110,27 @@ reused" in the second analysis, and the model's ports vanished.
 
 Fix: no deck runs more than one analysis with the digital model.
 
+## No operating point at the slow corner
+
+At ss, -40 C and 3.0 V the whole IP's operating point did not converge: Newton,
+gmin and source stepping failed, and ngspice's transient fallback ended with the
+bias unstarted (I0 near 1e-13 A), so the ac, noise, stability and trim benches
+had no figure there. The first CI run also lost 2 of 60 trim samples at
+typical, -40 C. A uic transient of the same circuit settles at I0 = 3.44 uA.
+Eight hand-set nodesets on the bias and state nodes did not help, and neither did
+rshunt, gmin, pivrel, more iterations or ngspice's transient operating point.
+
+Fix: the small-signal benches take as .nodeset guesses the end state of a
+power-up transient at the slow corner (`benches/op_guess.sp`, written to
+`benches/op_guess.inc` by `benches/op_guess.py`, `make op-guess`). The nodes
+inside the geometric-mean cells are needed in the guess. The gates of the trim
+ladder's shorting switches and the TRIM shifters follow the code, so they are
+written as expressions of the code's bits, and the trim bench sets each code by
+alterparam and reset: with those nodes fixed at the mid code's states Newton
+failed at codes 1 to 7. With this, every one of the trim bench's 32 operating
+points at slow -40, 27 and 125 C converges without the fallback (signoff sim of
+`trim` at slow, schematic).
+
 ## An operating point cannot pick a flip-flop's state
 
 With the kit-cell sequencer in an `.op`, nodesets on its outputs did not

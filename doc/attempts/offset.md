@@ -10,8 +10,11 @@ The node-1 copies are the Iu and I2 mirrors (nMOS L = 10 um, 17/12 fingers of
 and, inside each geometric-mean cell, the 6/10 um subtractor mirror that takes
 (I0 + Ix)/2 off the output. The bias copies for the cells are 416 um2 each.
 
-Result from `signoff run` on the schematics: sigma 5.5 mV at every corner,
-mean 1.2 to 1.8 mV, worst mean plus 3 sigma 18.3 mV (fast). Missed.
+Result from `signoff run` on the schematics (the run with the bias's
+power-down pull-ups in place): sigma 5.8 to 5.9 mV at every corner, mean
+-0.7 to -1.3 mV, worst mean minus 3 sigma -18.8 mV (slow); -18.4 mV at
+typical and -18.2 mV at fast. Missed. (An earlier run, before those pull-ups,
+gave sigma 5.5 mV and 18.3 mV at fast.)
 
 Analysis: a relative error e in any copy at node 1 gives e times I0 / (a g)
 of output offset, 0.46 V times e at typical (I0/g = 0.32 V from the `gm`
