@@ -129,7 +129,7 @@ On this machine, with one ngspice thread a run and eight runs at once:
 | one `wakeup` run at typical, sequencer as kit cells (`make wakeup-cells`) | not finished: a run was stopped after 52 min |
 | one `supply` run (kit cells, 6.2 us) | about 20 min |
 | one `powerdown` run (kit cells, 10 us) | about 15 min |
-| whole `.ci/run` (build, tests and `signoff run`) | 2213 s for the version before the operating-point guess; about the same expected now |
+| whole `.ci/run` (build, tests and `signoff run`) | about 37 min; its `spec` check took 2175 s |
 
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than

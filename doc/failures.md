@@ -129,7 +129,11 @@ written as expressions of the code's bits, and the trim bench sets each code by
 alterparam and reset: with those nodes fixed at the mid code's states Newton
 failed at codes 1 to 7. With this, every one of the trim bench's 32 operating
 points at slow -40, 27 and 125 C converges without the fallback (signoff sim of
-`trim` at slow, schematic).
+`trim` at slow, schematic), and so do all 63 trim runs at typical. In the CI run
+one operating point still fell back, code 3 at fast and 27 C, and came out with
+the bias off; the trim bench writes no response for a code whose gain at
+10 kHz is off unity by more than 10 %, so that code was left out (the fast
+corner uses code 15).
 
 ## An operating point cannot pick a flip-flop's state
 
