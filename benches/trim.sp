@@ -5,7 +5,8 @@
 * Each code is set by alterparam and reset, so the operating-point guess of
 * op_guess.inc follows the code (the guess holds the trim switches' states).
 * A code whose operating point has no working filter (gain at 10 kHz off
-* unity by more than 10 %) writes no file, and the post then fails.
+* unity by more than 10 %) writes no file; the post fails if it needs that code
+* (the mid code, the predicted code and its neighbours, or the chosen code).
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
 .include benches/logic_woken.inc
