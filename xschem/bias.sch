@@ -56,32 +56,32 @@ C {lab_pin.sym} 600 200 0 0 {name=l21 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 640 230 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {copy reference, 4 units at 2 I0} 690 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF[23:0] w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 170 0 1 {name=l24 sig_type=std_logic lab=source,fixed[22:0]}
-C {lab_pin.sym} 1040 230 0 1 {name=l25 sig_type=std_logic lab=fixed[22:0],tap3}
-T {fixed part, 24 units of 0.951 kOhm} 1110 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 200 0 0 {name=R3[7:0] w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1460 170 0 1 {name=l26 sig_type=std_logic lab=tap3,seg3[6:0]}
-C {lab_pin.sym} 1460 230 0 1 {name=l27 sig_type=std_logic lab=seg3[6:0],tap2}
-T {TRIM3 segment, 8 units} 1530 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2[3:0] w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 1 {name=l28 sig_type=std_logic lab=tap2,seg2[2:0]}
-C {lab_pin.sym} 200 430 0 1 {name=l29 sig_type=std_logic lab=seg2[2:0],tap1}
-T {TRIM2 segment, 4 units} 270 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R1[1:0] w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 370 0 1 {name=l30 sig_type=std_logic lab=tap1,seg1}
-C {lab_pin.sym} 620 430 0 1 {name=l31 sig_type=std_logic lab=seg1,tap0}
-T {TRIM1 segment, 2 units} 690 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=R0 w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 370 0 1 {name=l32 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1040 430 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {TRIM0 segment, 1 unit} 1110 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF[15:0] w=2u l=3.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 170 0 1 {name=l24 sig_type=std_logic lab=source,fixed[14:0]}
+C {lab_pin.sym} 1040 230 0 1 {name=l25 sig_type=std_logic lab=fixed[14:0],tap3}
+T {fixed part, 16 half units of 518 Ohm, code steps of 6} 1110 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 200 0 0 {name=R3[47:0] w=2u l=3.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 170 0 1 {name=l26 sig_type=std_logic lab=tap3,seg3[46:0]}
+C {lab_pin.sym} 1460 230 0 1 {name=l27 sig_type=std_logic lab=seg3[46:0],tap2}
+T {TRIM3 segment, 48 half units} 1530 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2[23:0] w=2u l=3.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 1 {name=l28 sig_type=std_logic lab=tap2,seg2[22:0]}
+C {lab_pin.sym} 200 430 0 1 {name=l29 sig_type=std_logic lab=seg2[22:0],tap1}
+T {TRIM2 segment, 24 half units} 270 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R1[11:0] w=2u l=3.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 370 0 1 {name=l30 sig_type=std_logic lab=tap1,seg1[10:0]}
+C {lab_pin.sym} 620 430 0 1 {name=l31 sig_type=std_logic lab=seg1[10:0],tap0}
+T {TRIM1 segment, 12 half units} 690 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=R0[5:0] w=2u l=3.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 370 0 1 {name=l32 sig_type=std_logic lab=tap0,seg0[4:0]}
+C {lab_pin.sym} 1040 430 0 1 {name=l33 sig_type=std_logic lab=seg0[4:0],VSS}
+T {TRIM0 segment, 6 half units} 1110 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 400 0 0 {name=S3 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 370 0 1 {name=l34 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1440 400 0 0 {name=l35 sig_type=std_logic lab=short3}
 C {lab_pin.sym} 1480 430 0 1 {name=l36 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 1480 400 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {shorts TRIM3 segment, 18 Ohm on} 1530 380 0 0 0.2 0.2 {}
+T {shorts TRIM3 segment, 14 to 23 Ohm on over the corners, 1 % of a step at most} 1530 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=S2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l38 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 180 600 0 0 {name=l39 sig_type=std_logic lab=short2}
@@ -190,10 +190,10 @@ C {lab_pin.sym} 600 1400 0 0 {name=l107 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 640 1430 0 1 {name=l108 sig_type=std_logic lab=detect_source}
 C {lab_pin.sym} 640 1400 0 1 {name=l109 sig_type=std_logic lab=VSS}
 T {BGOOD sink, K = 3.85 units} 690 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RD[65:0] w=1u l=3.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 1370 0 1 {name=l110 sig_type=std_logic lab=detect_source,degen[64:0]}
-C {lab_pin.sym} 1040 1430 0 1 {name=l111 sig_type=std_logic lab=degen[64:0],VSS}
-T {BGOOD degeneration, 66 units puts the trip at I0/2} 1110 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RD[16:0] w=1u l=3.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1370 0 1 {name=l110 sig_type=std_logic lab=detect_source,degen[15:0]}
+C {lab_pin.sym} 1040 1430 0 1 {name=l111 sig_type=std_logic lab=degen[15:0],degen_tap3}
+T {BGOOD degeneration, 17 + 6 code units, keeps the trip near I0/2 at every code} 1110 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1400 0 0 {name=NB1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1370 0 1 {name=l112 sig_type=std_logic lab=detect_b}
 C {lab_pin.sym} 1440 1400 0 0 {name=l113 sig_type=std_logic lab=detect}
@@ -218,78 +218,78 @@ C {lab_pin.sym} 1020 1600 0 0 {name=l125 sig_type=std_logic lab=detect_b}
 C {lab_pin.sym} 1060 1570 0 1 {name=l126 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 1600 0 1 {name=l127 sig_type=std_logic lab=VDD}
 T {BGOOD driver} 1110 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1600 0 0 {name=A0[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1600 0 0 {name=MIB0 l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1570 0 1 {name=l128 sig_type=std_logic lab=IB0}
 C {lab_pin.sym} 1440 1600 0 0 {name=l129 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1480 1630 0 1 {name=l130 sig_type=std_logic lab=mid0}
 C {lab_pin.sym} 1480 1600 0 1 {name=l131 sig_type=std_logic lab=VSS}
-T {IB0 copy, 4 x 2 units, 416 um2 for 0.23 % sigma} 1530 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=B0[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IB0 copy, 4 fingers over 4 below, 416 um2 for 0.23 % sigma} 1530 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MIB0_LOWER l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l132 sig_type=std_logic lab=mid0}
 C {lab_pin.sym} 180 1800 0 0 {name=l133 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 220 1830 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1800 0 1 {name=l135 sig_type=std_logic lab=VSS}
 T {IB0 copy, lower half} 270 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1800 0 0 {name=A1[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1800 0 0 {name=MIB1 l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1770 0 1 {name=l136 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 600 1800 0 0 {name=l137 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 640 1830 0 1 {name=l138 sig_type=std_logic lab=mid1}
 C {lab_pin.sym} 640 1800 0 1 {name=l139 sig_type=std_logic lab=VSS}
-T {IB1 copy, 4 x 2 units, 416 um2 for 0.23 % sigma} 690 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1800 0 0 {name=B1[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IB1 copy, 4 fingers over 4 below, 416 um2 for 0.23 % sigma} 690 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1800 0 0 {name=MIB1_LOWER l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1770 0 1 {name=l140 sig_type=std_logic lab=mid1}
 C {lab_pin.sym} 1020 1800 0 0 {name=l141 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1060 1830 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1800 0 1 {name=l143 sig_type=std_logic lab=VSS}
 T {IB1 copy, lower half} 1110 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1800 0 0 {name=A2[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1800 0 0 {name=MIB2 l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1770 0 1 {name=l144 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 1440 1800 0 0 {name=l145 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1480 1830 0 1 {name=l146 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 1480 1800 0 1 {name=l147 sig_type=std_logic lab=VSS}
-T {IB2 copy, 4 x 2 units, 416 um2 for 0.23 % sigma} 1530 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=B2[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IB2 copy, 4 fingers over 4 below, 416 um2 for 0.23 % sigma} 1530 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MIB2_LOWER l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 1 {name=l148 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 180 2000 0 0 {name=l149 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 220 2030 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 2000 0 1 {name=l151 sig_type=std_logic lab=VSS}
 T {IB2 copy, lower half} 270 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 2000 0 0 {name=AL[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 2000 0 0 {name=MIBL l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1970 0 1 {name=l152 sig_type=std_logic lab=IBL}
 C {lab_pin.sym} 600 2000 0 0 {name=l153 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 640 2030 0 1 {name=l154 sig_type=std_logic lab=midl}
 C {lab_pin.sym} 640 2000 0 1 {name=l155 sig_type=std_logic lab=VSS}
 T {IBL copy, 416 um2, matched to IBO for the follower offset} 690 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2000 0 0 {name=BL[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2000 0 0 {name=MIBL_LOWER l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1970 0 1 {name=l156 sig_type=std_logic lab=midl}
 C {lab_pin.sym} 1020 2000 0 0 {name=l157 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1060 2030 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 2000 0 1 {name=l159 sig_type=std_logic lab=VSS}
 T {IBL copy, lower half} 1110 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 2000 0 0 {name=AO[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 2000 0 0 {name=MIBO l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1970 0 1 {name=l160 sig_type=std_logic lab=IBO}
 C {lab_pin.sym} 1440 2000 0 0 {name=l161 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1480 2030 0 1 {name=l162 sig_type=std_logic lab=mido}
 C {lab_pin.sym} 1480 2000 0 1 {name=l163 sig_type=std_logic lab=VSS}
 T {IBO copy, 416 um2, matched to IBL for the follower offset} 1530 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=BO[3:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=MIBO_LOWER l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2170 0 1 {name=l164 sig_type=std_logic lab=mido}
 C {lab_pin.sym} 180 2200 0 0 {name=l165 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 220 2230 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 2200 0 1 {name=l167 sig_type=std_logic lab=VSS}
 T {IBO copy, lower half} 270 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 2200 0 0 {name=CC[1:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 2200 0 0 {name=MIBC l=10u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2170 0 1 {name=l168 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 600 2200 0 0 {name=l169 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 640 2230 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 2200 0 1 {name=l171 sig_type=std_logic lab=VSS}
-T {IBC copy, one unit} 690 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2200 0 0 {name=CV[1:0] l=10u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IBC copy, one unit in 2 fingers} 690 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2200 0 0 {name=MIBV l=10u w=10.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2170 0 1 {name=l172 sig_type=std_logic lab=IBV}
 C {lab_pin.sym} 1020 2200 0 0 {name=l173 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 1060 2230 0 1 {name=l174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 2200 0 1 {name=l175 sig_type=std_logic lab=VSS}
-T {IBV copy, one unit} 1110 2180 0 0 0.2 0.2 {}
+T {IBV copy, one unit in 2 fingers} 1110 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 2200 0 0 {name=NPI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 2170 0 1 {name=l176 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1440 2200 0 0 {name=l177 sig_type=std_logic lab=PD}
@@ -387,3 +387,43 @@ C {lab_pin.sym} 2860 -30 0 1 {name=lpu2s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 0 0 1 {name=lpu2b sig_type=std_logic lab=VDD}
 T {power-down pull-up on the cell outputs: the cells hold IB at VDD, so their followers} 2070 -60 0 0 0.2 0.2 {}
 T {and E pull-ups carry nothing (22 uA at ff 125 C without it)} 2070 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1400 0 0 {name=D3[47:0] w=1u l=3.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1370 0 1 {name=ld0t sig_type=std_logic lab=degen_tap3,degen_seg3[46:0]}
+C {lab_pin.sym} 2000 1430 0 1 {name=ld0b sig_type=std_logic lab=degen_seg3[46:0],degen_tap2}
+T {TRIM3 degeneration segment, 48 units} 2070 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2420 1400 0 0 {name=D2[23:0] w=1u l=3.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2420 1370 0 1 {name=ld1t sig_type=std_logic lab=degen_tap2,degen_seg2[22:0]}
+C {lab_pin.sym} 2420 1430 0 1 {name=ld1b sig_type=std_logic lab=degen_seg2[22:0],degen_tap1}
+T {TRIM2 degeneration segment, 24 units} 2490 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2840 1400 0 0 {name=D1[11:0] w=1u l=3.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2840 1370 0 1 {name=ld2t sig_type=std_logic lab=degen_tap1,degen_seg1[10:0]}
+C {lab_pin.sym} 2840 1430 0 1 {name=ld2b sig_type=std_logic lab=degen_seg1[10:0],degen_tap0}
+T {TRIM1 degeneration segment, 12 units} 2910 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3260 1400 0 0 {name=D0[5:0] w=1u l=3.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3260 1370 0 1 {name=ld3t sig_type=std_logic lab=degen_tap0,degen_seg0[4:0]}
+C {lab_pin.sym} 3260 1430 0 1 {name=ld3b sig_type=std_logic lab=degen_seg0[4:0],VSS}
+T {TRIM0 degeneration segment, 6 units} 3330 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1600 0 0 {name=SD3 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 1 {name=lsd3d sig_type=std_logic lab=degen_tap3}
+C {lab_pin.sym} 1980 1600 0 0 {name=lsd3g sig_type=std_logic lab=short3}
+C {lab_pin.sym} 2020 1630 0 1 {name=lsd3s sig_type=std_logic lab=degen_tap2}
+C {lab_pin.sym} 2020 1600 0 1 {name=lsd3b sig_type=std_logic lab=VSS}
+T {shorts TRIM3 degeneration segment} 2070 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 1600 0 0 {name=SD2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 1570 0 1 {name=lsd2d sig_type=std_logic lab=degen_tap2}
+C {lab_pin.sym} 2400 1600 0 0 {name=lsd2g sig_type=std_logic lab=short2}
+C {lab_pin.sym} 2440 1630 0 1 {name=lsd2s sig_type=std_logic lab=degen_tap1}
+C {lab_pin.sym} 2440 1600 0 1 {name=lsd2b sig_type=std_logic lab=VSS}
+T {shorts TRIM2 degeneration segment} 2490 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 1600 0 0 {name=SD1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 1570 0 1 {name=lsd1d sig_type=std_logic lab=degen_tap1}
+C {lab_pin.sym} 2820 1600 0 0 {name=lsd1g sig_type=std_logic lab=short1}
+C {lab_pin.sym} 2860 1630 0 1 {name=lsd1s sig_type=std_logic lab=degen_tap0}
+C {lab_pin.sym} 2860 1600 0 1 {name=lsd1b sig_type=std_logic lab=VSS}
+T {shorts TRIM1 degeneration segment} 2910 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3260 1600 0 0 {name=SD0 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 1570 0 1 {name=lsd0d sig_type=std_logic lab=degen_tap0}
+C {lab_pin.sym} 3240 1600 0 0 {name=lsd0g sig_type=std_logic lab=short0}
+C {lab_pin.sym} 3280 1630 0 1 {name=lsd0s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 1600 0 1 {name=lsd0b sig_type=std_logic lab=VSS}
+T {shorts TRIM0 degeneration segment} 3330 1580 0 0 0.2 0.2 {}

@@ -65,10 +65,12 @@ C {sg13g2_pr/cap_cmim.sym} 620 400 0 0 {name=CF1 model=cap_cmim w=25.8u l=25.8u 
 C {lab_pin.sym} 620 370 0 1 {name=l36 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {dominant pole of the M1-M5 loop, 1 pF: without it E rings at 19 MHz} 690 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=RE w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 370 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1040 430 0 1 {name=l39 sig_type=std_logic lab=E}
-T {E pull-up, 19 uA: E feeds M2 and M2H, 1.5 Ix, 15 uA at +150 mV} 1110 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MPU l=2u w=42.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 430 0 1 {name=l38 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1020 400 0 0 {name=l39 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1060 370 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 400 0 1 {name=l91 sig_type=std_logic lab=VDD}
+T {E pull-up, a diode at M1's VSG: 6 I0 against 1.5 Ix, which reaches 4.4 I0 at +150 mV when slow at a high code} 1110 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 400 0 0 {name=M3A l=5u w=8.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 430 0 1 {name=l40 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1440 400 0 0 {name=l41 sig_type=std_logic lab=C}
@@ -110,30 +112,14 @@ C {lab_pin.sym} 1060 830 0 1 {name=l68 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 1020 800 0 0 {name=l69 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1060 770 0 1 {name=l70 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1060 800 0 1 {name=l71 sig_type=std_logic lab=C}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 800 0 0 {name=NH l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 800 0 0 {name=NH l=20u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 770 0 1 {name=l72 sig_type=std_logic lab=NH}
 C {lab_pin.sym} 1440 800 0 0 {name=l73 sig_type=std_logic lab=NH}
 C {lab_pin.sym} 1480 830 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 800 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {subtractor of (I0 + Ix)/2, 60 um2 each} 1530 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=NHC l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=NHC l=20u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l76 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 180 1000 0 0 {name=l77 sig_type=std_logic lab=NH}
 C {lab_pin.sym} 220 1030 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1000 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 620 1000 0 0 {name=CE model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l80 sig_type=std_logic lab=E}
-C {lab_pin.sym} 620 1030 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {wire loads, estimated} 690 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1000 0 0 {name=CD model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1040 970 0 1 {name=l82 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1040 1030 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1460 1000 0 0 {name=CC model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1460 970 0 1 {name=l84 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1460 1030 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CF model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l86 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 200 1230 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 620 1200 0 0 {name=CN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l88 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 620 1230 0 1 {name=l89 sig_type=std_logic lab=VSS}

@@ -125,6 +125,12 @@ C {lab_pin.sym} 1020 800 0 0 {name=l73 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1060 830 0 1 {name=l74 sig_type=std_logic lab=U}
 C {lab_pin.sym} 1060 800 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {wake-up boost, charges U up to the trip point} 1110 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 800 0 0 {name=MDE l=10u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 770 0 1 {name=l130 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1860 800 0 0 {name=l131 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1900 830 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 800 0 1 {name=l133 sig_type=std_logic lab=VSS}
+T {boost inhibit, a quarter of the mirror diode, so the boost acts only while the OTA slews U up} 1950 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 800 0 0 {name=CU model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l76 sig_type=std_logic lab=U}
 C {lab_pin.sym} 1460 830 0 1 {name=l77 sig_type=std_logic lab=VSS}

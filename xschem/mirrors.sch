@@ -37,13 +37,13 @@ C {lab_pin.sym} 1440 0 0 0 {name=l13 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=NUD}
 C {lab_pin.sym} 1480 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {Iu input, wide-swing cascode} 1530 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=NUD l=10u w=7.82u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=NUD l=20u w=15.64u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l16 sig_type=std_logic lab=NUD}
 C {lab_pin.sym} 180 200 0 0 {name=l17 sig_type=std_logic lab=IU}
 C {lab_pin.sym} 220 230 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {Iu diode, 17 fingers of 0.46 um} 270 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 200 0 0 {name=NUA l=10u w=5.52u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Iu diode, 17 fingers of 0.92 um by 20 um: about 300 um2 a side of each node-1 pair for offset} 270 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 200 0 0 {name=NUA l=20u w=11.04u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 170 0 1 {name=l20 sig_type=std_logic lab=NUA}
 C {lab_pin.sym} 600 200 0 0 {name=l21 sig_type=std_logic lab=IU}
 C {lab_pin.sym} 640 230 0 1 {name=l22 sig_type=std_logic lab=VSS}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 1440 400 0 0 {name=l45 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1480 430 0 1 {name=l46 sig_type=std_logic lab=N2D}
 C {lab_pin.sym} 1480 400 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {I2 input, wide-swing cascode} 1530 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=N2D l=10u w=7.82u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=N2D l=20u w=15.64u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l48 sig_type=std_logic lab=N2D}
 C {lab_pin.sym} 180 600 0 0 {name=l49 sig_type=std_logic lab=I2}
 C {lab_pin.sym} 220 630 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {I2 diode, 17 fingers} 270 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 600 0 0 {name=N2A l=10u w=5.52u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 600 0 0 {name=N2A l=20u w=11.04u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 570 0 1 {name=l52 sig_type=std_logic lab=N2A}
 C {lab_pin.sym} 600 600 0 0 {name=l53 sig_type=std_logic lab=I2}
 C {lab_pin.sym} 640 630 0 1 {name=l54 sig_type=std_logic lab=VSS}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1060 570 0 1 {name=l56 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 1020 600 0 0 {name=l57 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1060 630 0 1 {name=l58 sig_type=std_logic lab=N2A}
 C {lab_pin.sym} 1060 600 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 600 0 0 {name=N2B l=10u w=11.04u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 600 0 0 {name=N2B l=20u w=22.08u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l60 sig_type=std_logic lab=N2B}
 C {lab_pin.sym} 1440 600 0 0 {name=l61 sig_type=std_logic lab=I2}
 C {lab_pin.sym} 1480 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
@@ -115,13 +115,13 @@ C {lab_pin.sym} 600 800 0 0 {name=l69 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 640 830 0 1 {name=l70 sig_type=std_logic lab=N1D}
 C {lab_pin.sym} 640 800 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {I1 input, wide-swing cascode} 690 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=N1D l=10u w=7.82u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=N1D l=20u w=15.64u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l72 sig_type=std_logic lab=N1D}
 C {lab_pin.sym} 1020 800 0 0 {name=l73 sig_type=std_logic lab=I1}
 C {lab_pin.sym} 1060 830 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 800 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {I1 diode, 17 fingers} 1110 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 800 0 0 {name=N1B l=10u w=11.04u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 800 0 0 {name=N1B l=20u w=22.08u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 770 0 1 {name=l76 sig_type=std_logic lab=N1B}
 C {lab_pin.sym} 1440 800 0 0 {name=l77 sig_type=std_logic lab=I1}
 C {lab_pin.sym} 1480 830 0 1 {name=l78 sig_type=std_logic lab=VSS}
@@ -153,25 +153,3 @@ C {lab_pin.sym} 220 1230 0 1 {name=l96 sig_type=std_logic lab=V2}
 C {lab_pin.sym} 180 1200 0 0 {name=l97 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 220 1170 0 1 {name=l98 sig_type=std_logic lab=P1O}
 C {lab_pin.sym} 220 1200 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 620 1200 0 0 {name=CIU model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l100 sig_type=std_logic lab=IU}
-C {lab_pin.sym} 620 1230 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {wire loads, estimated} 690 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CI1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 1170 0 1 {name=l102 sig_type=std_logic lab=I1}
-C {lab_pin.sym} 1040 1230 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1460 1200 0 0 {name=CI2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l104 sig_type=std_logic lab=I2}
-C {lab_pin.sym} 1460 1230 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=CPU model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1370 0 1 {name=l106 sig_type=std_logic lab=PU}
-C {lab_pin.sym} 200 1430 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 620 1400 0 0 {name=CP1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l108 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 620 1430 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 1400 0 0 {name=CV1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1040 1370 0 1 {name=l110 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 1040 1430 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1460 1400 0 0 {name=CV2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1460 1370 0 1 {name=l112 sig_type=std_logic lab=V2}
-C {lab_pin.sym} 1460 1430 0 1 {name=l113 sig_type=std_logic lab=VSS}
