@@ -1,5 +1,5 @@
-# calroot build: netlists from the schematics, the sequencer from its RTL,
-# then the tests and sign-off.
+# calroot build: netlists from the schematics, the core layout, the sequencer
+# from its RTL, then the tests and sign-off.
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
@@ -9,11 +9,13 @@ PYTHON ?= python3
 CELLS := gm_cell mirrors clamp bias lshift vcmgen outbuf hvshift lvshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/sequencer.spice
+SEQ_CELLS := build/seq/sequencer_cells.spice
 COSIM := build/seq/sequencer_cosim
+GUESS := build/op_guess/op_guess.inc
 
-.PHONY: all netlists seq sim check signoff test wakeup-cells op-guess clean
+.PHONY: all netlists seq layout layout-png sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
-all: netlists seq
+all: netlists seq layout $(GUESS)
 
 netlists: $(NETLISTS)
 
@@ -28,7 +30,37 @@ build/xschem/%.spice: xschem/%.sch | build/xschem/.home/.xschem
 	  --rcfile xschem/xschemrc -o $(abspath build/xschem) -N $*.spice $< >build/xschem/$*.log 2>&1 || true
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
-seq: $(SEQ) $(COSIM)
+# core layout from the kit's device generators, and its LVS schematic. The
+# magicrc path names the kit, since PDK may be set to another one outside.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/core.gds
+CORE_SCHEMATIC := build/core/core.spice
+
+layout: $(LAYOUT) $(CORE_SCHEMATIC)
+
+$(LAYOUT): layout/core.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@ build/layout/core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/magic.log 2>&1 </dev/null
+	@if [ ! -s build/layout/core_magic.gds ] || grep -q 'error\|Failure' build/layout/magic.log; then \
+	  echo "magic wrote no core GDS"; tail build/layout/magic.log; exit 1; fi
+	$(PYTHON) layout/extblock.py build/layout/core_magic.gds $@
+
+$(CORE_SCHEMATIC): spice/core.spice $(NETLISTS)
+	mkdir -p build/core
+	cat spice/core.spice build/xschem/gm_cell.spice build/xschem/mirrors.spice build/xschem/clamp.spice >$@
+
+# picture of the drawn core, committed as doc/core_layout.png
+layout-png: $(LAYOUT)
+	klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/core_layout.png
+
+
+seq: $(SEQ) $(SEQ_CELLS) $(COSIM)
+
+# the same kit-cell netlist under its own name, for decks that also hold the RTL model
+$(SEQ_CELLS): $(SEQ)
+	sed 's/^\.SUBCKT sequencer /.SUBCKT sequencer_cells /' $< >$@
+	@grep -q '^\.SUBCKT sequencer_cells ' $@ || { echo "no sequencer_cells in $@"; exit 1; }
 
 # digital model of the same RTL for benches that only need the logic to act
 $(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
@@ -48,12 +80,36 @@ sim: all
 wakeup-cells: all
 	signoff sim signoff/calroot.toml wakeup_cells --corner tt
 
-# regenerates benches/op_guess.inc, the operating-point guess of the small-signal
-# benches, from a power-up transient at the slow corner; run after a circuit change
-GUESS_RUN := build/signoff/calroot.sim.op_guess/spec/op_guess/slow
-op-guess: all
-	signoff sim signoff/calroot.toml op_guess --corner slow
-	$(PYTHON) benches/op_guess.py $(GUESS_RUN)/op_guess.txt benches/op_guess.inc
+# the small-signal benches' operating-point guess: the end state of a power-up
+# transient at the slow corner, on the netlist that signoff simulates
+GUESS_RUN := build/op_guess/run
+GUESS_SOURCES := $(NETLISTS) $(LAYOUT) $(CORE_SCHEMATIC) spice/calroot.spice benches/op_guess.sp \
+  benches/op_guess.py benches/harness.inc benches/logic_woken.inc signoff/calroot.toml
+
+op-guess: $(GUESS)
+
+$(GUESS): $(GUESS_SOURCES) | $(SEQ)
+	rm -rf $(GUESS_RUN) $@
+	signoff sim signoff/calroot.toml op_guess --corner slow --out $(GUESS_RUN) >build/op_guess.log 2>&1 || { cat build/op_guess.log; exit 1; }
+	@test -n "$$(find $(GUESS_RUN) -name op_guess.txt)" || { echo "op_guess: no end state written"; cat build/op_guess.log; exit 1; }
+	$(PYTHON) benches/op_guess.py $$(find $(GUESS_RUN) -name op_guess.txt) $@
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; rewrites runs/crossings.md
+crossings: all
+	$(PYTHON) runs/crossings.py -j 3
+
+# offset sigma of each device group, from the offset bench's samples at typical;
+# rewrites runs/offset_groups.md
+offset-groups: all
+	signoff sim signoff/calroot.toml offset --corner tt --out build/offset_groups/base
+	$(PYTHON) runs/offset_groups.py build/offset_groups/base/spec/offset build/offset_groups/groups --record runs/offset_groups.md
+
+# vds - vdsat of every core device at slow, -40 C, around VCM, at the code the
+# slow corner takes; rewrites runs/headroom.md
+HEADROOM_CODE ?= 5
+headroom: all
+	$(PYTHON) runs/headroom.py --corner slow --code $(HEADROOM_CODE) --record runs/headroom.md
 
 check:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 * calroot gm: the geometric-mean cell on the real bias, I0 over g at the point where Ix = I0
 * VX ramps slowly after power-up; IOUT flows into the mirrors' input level (0.93 V)
 .param tramp=1u
+.include build/xschem/gm_cell.spice
 VDD vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 VPDS pds 0 DC 0 PWL(0 {vdd} 2u {vdd} 2.02u 0)
 RPD pds pd 2k

@@ -10,7 +10,3 @@ XCLAMP CLAMP EN VDDD VSS sg13g2_inv_1
 XENB ENB EN VDDD VSS sg13g2_inv_1
 XREADY READY ENB VDDD VSS sg13g2_inv_1
 .ends sequencer
-
-* Starting guesses for the operating point: the end state of a power-up
-* transient at the slow corner, where ngspice's own search fails without them
-.include benches/op_guess.inc

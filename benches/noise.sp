@@ -2,6 +2,7 @@
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
 .include benches/logic_woken.inc
+.include build/op_guess/op_guess.inc
 VSIG vins vcmb DC 0 AC 1
 .option method=gear reltol=1e-4
 
@@ -9,14 +10,13 @@ VSIG vins vcmb DC 0 AC 1
 op
 let clamp_op = v(xdut.clamp)
 let pd_op = v(xdut.pd)
-let i0_op = abs(@n.xdut.xcore.xgu.xm1a.nsg13_hv_pmos[ids] + @n.xdut.xcore.xgu.xm1b.nsg13_hv_pmos[ids])
+let bias_op = v(xdut.xbias.ngate)
 let error1 = abs(v(xdut.v1) - v(xdut.u))
 let error2 = abs(v(xdut.v2) - v(xdut.u))
-let i0_op_ua = 1e6*i0_op
 let u_op_v = v(xdut.u)
-echo "i0_op_ua = $&i0_op_ua"
+echo "bias_gate_v = $&bias_op"
 echo "u_op_v = $&u_op_v"
-let woken = clamp_op lt 0.3 and pd_op lt 0.3 and i0_op gt 1e-6 and error1 lt 0.02 and error2 lt 0.02
+let woken = clamp_op lt 0.3 and pd_op lt 0.3 and bias_op gt 0.5 and error1 lt 0.02 and error2 lt 0.02
 if woken
   save all
   noise v(vout) vsig dec 20 1k 1meg

@@ -19,7 +19,7 @@ guess holds at every code: a guess with one switch in the wrong state makes
 Newton fail at most codes. The transient runs at the mid code 1000b, so bit 3
 shows each such node in its high state and bit 0 in its low state.
 
-    python3 benches/op_guess.py WRNODEV_FILE benches/op_guess.inc
+    python3 benches/op_guess.py WRNODEV_FILE NODESET_FILE
 """
 
 import re

@@ -1,15 +1,16 @@
-* calroot startup: I0 into the input geometric-mean cell 10 us after EN rises from power-down
+* calroot startup: I0 into the input geometric-mean cell 10 us after EN rises from power-down,
+* read at the bias's output copy, since the core is flat once drawn
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
 .include benches/logic_cosim.inc
 VSIG vins vcmb DC 0
 .option method=gear reltol=1e-4
-.save v(en) @n.xdut.xcore.xgu.xm1a.nsg13_hv_pmos[ids] @n.xdut.xcore.xgu.xm1b.nsg13_hv_pmos[ids]
+.save v(en) @n.xdut.xbias.xmib0.nsg13_hv_nmos[ids]
 
 .control
 tran 20n 12.1u uic
 meas tran t_en when v(en)=0.6 rise=1
-let i0 = @n.xdut.xcore.xgu.xm1a.nsg13_hv_pmos[ids] + @n.xdut.xcore.xgu.xm1b.nsg13_hv_pmos[ids]
+let i0 = @n.xdut.xbias.xmib0.nsg13_hv_nmos[ids]
 meas tran i0_at find i0 at=12u
 meas tran i0_off find i0 at=1.9u
 let i0_ua = 1e6*abs(i0_at)

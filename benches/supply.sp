@@ -1,31 +1,88 @@
-* calroot supply: active current of VDD and VDDD together 4 us after EN, clock
-* running; the sequencer is kit cells, so its own current counts. The clamp is
-* still closed then, which moves no bias current, and the short run keeps the
-* kit cells' slow transient within minutes.
-.param tramp=1u ten=1.2u toff=1 code=8
-.include benches/harness.inc
-.include build/seq/sequencer.spice
-VSIG vins vcmb DC 0
-* The kit's flip-flops hold sub-fC charges: with the default charge tolerance
-* a step can land a master latch on the wrong side, so these runs use tight
-* step control and a 2 ns maximum step.
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
-.save v(en) v(xdut.u) i(vdd) i(vddd)
+* calroot supply: active current of VDD and VDDD after READY, over one period
+* of the 300 mVpp, 20 kHz input, since the class-A cells follow the signal
+.param code=8 clocked=1 amplitude=0 powered=0
+.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.include spice/core.spice
+.include spice/calroot.spice
+.include benches/logic_woken.inc
+.include build/op_guess/op_guess.inc
+.include build/seq/sequencer_cells.spice
+
+* The harness ramps its sources from 0 V, which a transient from the operating
+* point would repeat, so this deck holds them at their final values. The IP's
+* clock is held low: the woken logic does not use it, and the copy below
+* carries the clock's share of the current.
+VDD vdd 0 DC {powered*vdd}
+VDDD vddd 0 DC {vddd}
+VENS ens 0 DC {vddd}
+REN ens en 2k
+VCLKS clks 0 DC 0
+RCLK clks clk 2k
+VT3S t3s 0 DC {bit3*vddd}
+VT2S t2s 0 DC {bit2*vddd}
+VT1S t1s 0 DC {bit1*vddd}
+VT0S t0s 0 DC {bit0*vddd}
+RT3 t3s t3 2k
+RT2 t2s t2 2k
+RT1 t1s t1 2k
+RT0 t0s t0 2k
+EVCM vcmb 0 vcm 0 1
+VSIG vins vcmb DC 0 SIN(0 {amplitude} 20k 0)
+RIN vins vin 2k
+XDUT vdd vddd 0 vin vcm vout en clk t3 t2 t1 t0 ready calroot
+CLOAD vout 0 2p
+CVCM vcm 0 1p
+
+* The IP runs in its woken state, and a kit-cell copy of the sequencer on its
+* own VDDD source gives the sequencer's current. The copy counts only in a
+* first, short run with VDD off: its flip-flops need a charge tolerance that
+* would make any run with the analog blocks many times slower.
+VDDDK vdddk 0 DC {vddd}
+VENKS enks 0 DC 0 PWL(0 0 0.5u 0 0.52u {vddd})
+RENK enks enk 2k
+VCLKKS clkks 0 DC 0 PULSE(0 {clocked*vddd} 1u 20n 20n 30n 100n 30)
+RCLKK clkks clkk 2k
+XSEQK clkk enk vdddk pdk clampk readyk vdddk 0 sequencer_cells
+.option method=gear reltol=1e-4
+.save v(vout) v(xdut.u) v(xdut.bgood) v(xdut.clamp) v(vdd) i(vdd) i(vddd) i(vdddk)
 
 .control
-tran 20n 6.2u 0 2n uic
-meas tran en_at when v(en)=0.6 rise=1
-meas tran u_at find v(xdut.u) at=5.2u
-meas tran idd avg i(vdd) from=5.2u to=6.2u
-meas tran iddd avg i(vddd) from=5.2u to=6.2u
-let iactive_ua = -1e6*(idd + iddd)
+* sequencer copy counting
+option chgtol=1e-16
+tran 20n 4u 0 2n
+meas tran idddk avg i(vdddk) from=2u to=4u
+let seq_ua = -1e6*idddk
+set seq_current = "$&seq_ua"
+
+* signal window, with VDD on and the copy's clock stopped
+option chgtol=1e-14
+alterparam powered = 1
+alterparam clocked = 0
+alterparam amplitude = 0.15
+reset
+tran 20n 62u
+meas tran idd avg i(vdd) from=12u to=62u
+meas tran iddd avg i(vddd) from=12u to=62u
+meas tran vout_max max v(vout) from=12u to=62u
+meas tran vout_min min v(vout) from=12u to=62u
+meas tran bgood_start find v(xdut.bgood) at=0
+meas tran clamp_start find v(xdut.clamp) at=0
+meas tran vdd_start find v(vdd) at=0
+let ivddd_seq_ua = $seq_current
 let ivdd_ua = -1e6*idd
-let ivddd_ua = -1e6*iddd
-let awake = en_at lt 1.3u and u_at gt 0.5
-if awake
+let ivddd_ua = -1e6*iddd + ivddd_seq_ua
+let iactive_ua = ivdd_ua + ivddd_ua
+let swing_mv = 1000*(vout_max - vout_min)
+let woken = vdd_start gt 2.9 and bgood_start gt 0.5*vdd_start and clamp_start lt 0.3
+if woken and swing_mv gt 250 and ivddd_seq_ua gt 0
   echo "iactive_ua = $&iactive_ua"
   echo "ivdd_ua = $&ivdd_ua"
   echo "ivddd_ua = $&ivddd_ua"
+  echo "ivddd_seq_ua = $&ivddd_seq_ua"
+  echo "swing_mv = $&swing_mv"
+else
+  echo "not woken or no signal: vdd $&vdd_start bgood $&bgood_start swing $&swing_mv mV"
 end
 .endc
 .end

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import RawFileError, read_raw
-from .response import ac_figures, f3db
+from .raw import RawFileError, read_raw, write_real
+from .response import ac_figures, f3db, fit_poles, zeta_min
 from .spectrum import thd
-from .trim import choose_code
+from .trim import CODES, MID_CODE, candidates, choose_code
 
 
 class CommandError(Exception):
@@ -79,26 +79,45 @@ def run_ac(options):
 
 def run_poles(options):
     frequency, response = sweep(options)
-    figures = ac_figures(frequency, response, tolerance=options.tolerance, max_order=options.max_order)
+    poles = fit_poles(frequency, response, tolerance=options.tolerance, max_order=options.max_order).poles
     if options.list:
-        for pole in figures.poles:
+        for pole in poles:
             print(f"pole {pole.real / (2 * np.pi):.6g} {pole.imag / (2 * np.pi):+.6g}j Hz, "
                   f"zeta {-pole.real / abs(pole):.4f}", file=sys.stderr)
-    return {"zeta_min": figures.zeta_min}
+    return {"zeta_min": zeta_min(poles, band_hz=np.max(frequency))}
+
+
+def nominal_cutoffs(signal):
+    """Cut-offs of the trim_nominal_CODE.raw sweeps (27 C, 3.3 V) that exist."""
+    cutoffs = {}
+    for code in CODES:
+        path = raw_path(f"trim_nominal_{code}.raw")
+        if path.exists():
+            frequency, response = sweep_of(path, signal)
+            cutoffs[code] = f3db(frequency, response)
+    return cutoffs
 
 
 def run_trim(options):
-    target = options.target
-    nominal = {}
-    for code in range(16):
-        path = raw_path(f"trim_nominal_{code}.raw")
-        if path.exists():
-            frequency, response = sweep_of(path, options.signal)
-            nominal[code] = f3db(frequency, response)
-    code = choose_code(nominal, target)
+    nominal = nominal_cutoffs(options.signal)
+    code = choose_code(nominal, options.target)
     frequency, response = sweep_of(raw_path(f"trim_run_{code}.raw"), options.signal)
     return {"f3db_khz": f3db(frequency, response) / 1e3, "code": code,
-            "f3db_nominal_khz": nominal[code] / 1e3, "f3db_mid_khz": nominal[8] / 1e3}
+            "f3db_nominal_khz": nominal[code] / 1e3, "f3db_mid_khz": nominal[MID_CODE] / 1e3}
+
+
+def run_trim_plan(options):
+    out = raw_path(options.out)
+    out.unlink(missing_ok=True)
+    nominal = nominal_cutoffs(options.signal)
+    if MID_CODE not in nominal:
+        raise CommandError(f"no sweep of the mid code {MID_CODE} (trim_nominal_{MID_CODE}.raw)")
+    if options.next == "checks":
+        codes = [code for code in candidates(nominal[MID_CODE], options.target) if code not in nominal]
+    else:
+        codes = [choose_code(nominal, options.target)]
+    write_real(out, "codes", codes, "trim plan")
+    return {}
 
 
 def parser():
@@ -132,6 +151,15 @@ def parser():
     sub.add_argument("--signal", required=True, help="vector name, for example v(vout)")
     sub.add_argument("--target", type=float, default=200e3, help="cut-off aimed at, in Hz")
     sub.set_defaults(run=run_trim)
+    sub = commands.add_parser("trim-plan", help="codes that a trim deck sweeps next, as a raw file for ngspice's load",
+                              description="reads the trim_nominal_CODE.raw sweeps that exist; 'checks' gives the "
+                                          "predicted code and its neighbours not yet swept, 'chosen' the trim code")
+    sub.add_argument("--signal", required=True, help="vector name, for example v(vout)")
+    sub.add_argument("--target", type=float, default=200e3, help="cut-off aimed at, in Hz")
+    sub.add_argument("--next", required=True, choices=["checks", "chosen"])
+    sub.add_argument("--out", default="trim_plan.raw", help="raw file written, with one vector 'codes'")
+    # runs inside ngspice, whose log is searched for lines that start with "Error:"
+    sub.set_defaults(run=run_trim_plan, error_prefix="Error: ")
     return main
 
 
@@ -141,7 +169,8 @@ def main(arguments=None):
         lines = figure_lines(options.run(options))
     except (CommandError, RawFileError, ValueError, KeyError, np.linalg.LinAlgError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"calmeas {options.command}: {message}", file=sys.stderr)
+        print(f"{getattr(options, 'error_prefix', '')}calmeas {options.command}: {message}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    if lines:
+        print("\n".join(lines))
     return 0

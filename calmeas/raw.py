@@ -77,6 +77,15 @@ REQUIRED_KEYS = ("plotname", "flags", "no. variables", "no. points")
 KNOWN_FLAGS = {"real", "complex", "padded"}
 
 
+def write_real(path, name, values, plot_name="calmeas"):
+    """One real vector as an ASCII raw file, which ngspice's load command reads."""
+    lines = ["Title: calmeas", "Date: none", f"Plotname: {plot_name}", "Flags: real",
+             "No. Variables: 1", f"No. Points: {len(values)}", "Variables:", f"\t0\t{name}\tnotype",
+             "Values:"]
+    lines += [f" {index}\t{value:.15g}" for index, value in enumerate(values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def read_raw(path):
     """Read every plot of an ngspice raw file and return them as a list."""
     path = Path(path)
