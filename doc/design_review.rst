@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. The table keeps each fault that they showed with a
 failing case, its severity, what the design does about it, and the test or run
 that covers it. Cases R1 to R11 come from the first review, C1 to C3 from a
-second one. "Pending" names the stage that brings a missing test: corners (the
-corner and mismatch closure with the core drawn and extracted) or model and
-flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
+second one, and the D cases from a review of the first cut at its corners.
+"Pending" names the stage that brings a missing test: model and flow (the
+Verilog-A model, the sequencer bench and its OpenROAD flow).
 
 .. list-table::
    :header-rows: 1
@@ -30,15 +30,16 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
      - The offset budget left out mirror and bias-copy mismatch; with the
        kit's sigma(VT) the total reaches 16 mV at 3 sigma.
      - high
-     - Large node-1 mirror and bias copies as separate instances or fingers.
-       The first cut still misses (see the pending list).
-     - ``offset`` with 30 samples at every corner. Pending (corners): the run
-       that prints sigma per source group.
+     - The run by device group put the sigma in the nMOS mirror copies and
+       the cells' subtractor mirror, not in the bias copies. Both now have
+       four times the area (attempt 2 in the offset record).
+     - ``offset`` with 30 samples at every corner; ``make offset-groups``
+       prints the sigma of each device group (``runs/offset_groups.md``).
    * - R3
      - The cell and mirror poles raise the cut-off by 5 to 12 %, and a model
        without them misses the agreement row at the fast corner.
      - high
-     - The mid code is centred on the measured response; an 8.8 kOhm lead
+     - The mid code is centred on the measured response; a 15.5 kOhm lead
        resistor in series with each state capacitor cancels the excess phase.
        The model carries one pole per path.
      - ``ac`` and ``trim``. Pending (model and flow): ``model`` against
@@ -48,16 +49,17 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
        triode at the positive peak.
      - high
      - No cascode in the expander's stack.
-     - ``thd`` at every corner. Pending (corners): the geometric-mean cell
-       sweep to U + 150 mV at slow and -40 C with every vds - vdsat printed.
+     - ``thd`` at every corner; ``make headroom`` prints vds - vdsat of
+       every core device at slow, -40 C, at VIN - VCM of -150, 0 and
+       +150 mV (``runs/headroom.md``).
    * - R5
      - V1 and V2 sit near 1.1 V when slow and cold, and a plain nMOS cascode
        leaves the integrators leaky.
      - medium
      - Wide-swing cascodes on the state nodes, mirror drains held at about
        0.45 V.
-     - Pending (corners): transient at VIN = VCM - 150 mV, slow, -40 C,
-       printing vds - vdsat of the mirror outputs.
+     - ``make headroom`` (the mirror outputs at VIN = VCM - 150 mV and
+       the rest of the sweep, ``runs/headroom.md``).
    * - R6
      - PD and CLAMP had opposite polarities in the sequencer and the clamp,
        and U was undriven while clamped.
@@ -78,8 +80,8 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
      - medium
      - BGOOD gates the clamp release and READY; the PD and CLAMP shifters
        rest asserted without VDDD.
-     - Block deck ``hvshift_rest``. Pending (corners): whole-IP runs with VDD
-       ramped 30 us after EN and with VDDD ramped late.
+     - Block deck ``hvshift_rest``. Pending (model and flow): whole-IP runs with
+       VDD ramped after EN and with VDDD ramped late.
    * - R9
      - Slow corner: the clamp released at 6 us with no margin and U short by
        0.3 V.
@@ -92,12 +94,16 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
        short of strength.
      - medium
      - Pull-downs at 2.6 times the width needed at that crossing.
-     - Block deck ``hvshift_cross`` (runs at both widths). Pending (corners):
-       ``wakeup`` at that crossing.
+     - Block deck ``hvshift_cross`` (runs at both widths); ``wakeup`` at the
+       slow corner with VDD at 3.6 V (``signoff sim ... wakeup --corner slow
+       --at vdd=3.6``): READY 17.26 us and the output settled in 8.28 us
+       after EN, on the schematics before the core was drawn.
    * - R11
      - About 300 runs and a stepping trim search exceed the 30 minute CI aim.
      - medium
-     - One trim deck sweeps every code once; faults aim at short benches.
+     - The trim deck sweeps the mid code, the predicted code's neighbours and
+       the chosen code only, with calmeas picking between sweeps; faults aim
+       at short benches.
      - Timings recorded in the README.
    * - C1
      - After the filter has run, power-down leaves U, V1 and V2 charged, so
@@ -116,13 +122,86 @@ flow (the Verilog-A model, the sequencer bench and its OpenROAD flow).
        found the expander 0.50 V, 0.38 V and 0.30 V out of triode at
        VCM + 150 mV for codes 8, 4 and 2, because the loop devices sit at
        lower overdrive than the plan assumed, so the case does not fail here.
-     - Project row ``thd_headroom``: ``thd`` at slow, 125 C, 3.0 V and
-       code 0, the code with the most bias current.
+     - Project rows ``thd_headroom`` (slow, 125 C, 3.0 V, code 5) and
+       ``thd_fast_low_supply`` (fast, 125 C, 3.0 V, code 12), each at the
+       code its corner takes.
    * - C3
      - The whole-IP rows are judged on the schematic core, so layout
        capacitance could move Q and the release would still pass.
      - high
-     - Not built yet: once drawn, the core's own configuration of kind
-       analog runs the whole-IP benches with the extracted core in place and
-       holds them to every transistor row of the locked table.
-     - Pending (corners): key ``core-layout``.
+     - The core is drawn; ``signoff/calroot.toml`` lists it with its layout,
+       so every whole-IP bench simulates the extracted core, and the lead
+       resistors were re-tuned on the extracted netlist.
+     - Every row of ``signoff run signoff/calroot.toml``; ``core_q`` in
+       ``signoff run signoff/core.toml``.
+   * - D1
+     - A 10 pF state capacitor drawn as one 81.6 um square cap_cmim is
+       6659 um2, over the kit's largest MIM device (5625 um2), so the core
+       fails DRC.
+     - high
+     - Each state capacitor is two 5 pF cap_cmim of 57.7 um square, in the
+       schematic and in the layout.
+     - ``signoff run signoff/core.toml`` (``drc``, ``lvs``); ``ac`` and
+       ``core_ac`` with the split capacitors.
+   * - D2
+     - The extracted core is flat and renumbered, so probes of I0 inside the
+       input cell and nodesets inside the cells name nodes that no longer
+       exist, and the slow corner loses its operating point.
+     - high
+     - The benches check the bias at its own gate node and read the current
+       of a bias device; ``make`` builds the operating-point guess from a
+       power-up transient on the netlist that signoff simulates (extracted
+       names included), and a bench whose point is refused prints no figure.
+     - ``ac``, ``noise``, ``stability``, ``eloop``, ``trim`` and ``startup``
+       at slow with the extracted core in every ``signoff run``;
+       ``core_ac`` at slow.
+   * - D3
+     - The first cut spent about 166 CPU-minutes in CI, above the
+       150 CPU-minute budget before the extracted core was added.
+     - high
+     - Offset from a checked operating point of each sample, trim sweeping
+       only the codes it needs, supply with the IP in its woken state over
+       the signal window and a short kit-cell run for the sequencer's own
+       current. ``wakeup`` keeps the sequencer's RTL in d_cosim.
+     - ``time .ci/run`` in the README.
+   * - D4
+     - R = 24 + code units spans 1.63 while the mid-code cut-off spreads 1.66
+       over process and passives, so the fast corner takes the last code and
+       the fast crossing needs one beyond it.
+     - high
+     - R = 8 + 3 code units, 32 at the mid code. The span is wider than
+       1/R alone asks for, because the cut-off goes nearer R^-0.84. The BGOOD
+       degeneration follows the code, so its trip stays near I0/2.
+     - ``trim`` at every corner (project row ``trim_code_range``, code 2 to
+       13); ``trim`` at the passives-against-transistors crossings by
+       ``make crossings`` (``runs/crossings.md``).
+   * - D5
+     - The loop that holds each cell's E node rang at 19 MHz, and an
+       injection inside the cell cannot be spliced into the flat extracted
+       core.
+     - medium
+     - A small AC current into each IB port of the core; the poles fitted to
+       the port's response give the damping of each loop.
+     - ``eloop`` at every corner with the extracted core, project row
+       ``eloop_damping``.
+   * - D6
+     - With VIN 600 mV below VCM after READY, U oscillated between 0.3 V and
+       1.3 V and VOUT rose instead of clipping low. A DC sweep clips
+       monotonically, so only a transient shows it.
+     - high
+     - The boost detector's node gets a second pull-down driven from the
+       OTA's mirror node, so the boost acts only while the OTA slews U up and
+       never fights the loop when VIN is below the range.
+     - ``overload`` at every corner (rows ``overload_recovery_low``,
+       ``overload_recovery_high``, ``overload_clip_low``,
+       ``overload_clip_high``, ``overload_wrong_way`` and
+       ``overload_u_ripple``); ``lshift_loop`` (row ``lshift_phase_margin``).
+   * - D7
+     - At low codes and hot the E node ran out of pull-up at the positive
+       peak (-35.3 dB at ff, 3.0 V, 125 C, code 0).
+     - high
+     - The pull-up is a diode-connected pMOS at M1's gate, six times M1's
+       W/L, so it carries about 6 I0 at every code and temperature against
+       a need of at most 4.4 I0.
+     - ``thd`` at the crossings (``make crossings``) and project row
+       ``thd_headroom``.

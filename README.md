@@ -30,8 +30,12 @@ has an nMOS expander (Ix = beta (Vx - VT)^2) and a stacked pMOS translinear
 loop, each well tied to its source, whose output is sqrt(I0 Ix) = g (Vx - VT);
 the threshold and I0 cancel in the differences at V1 and V2. The constant-gm
 bias makes I0 beta go as 1/R^2, so the cut-off goes as 1/(RC), and the 4-bit
-trim sets R to 24 + code units (mid code 1000b). LSHIFT shifts VIN down by a
-replica of the output follower's VGS, so VOUT equals VIN at DC.
+trim sets R to 16 + 6 code half units of 518 Ohm (64 at the mid code
+1000b). LSHIFT shifts VIN down by a
+replica of the output follower's VGS, so VOUT equals VIN at DC. At wake-up a
+boost charges U and both state capacitors faster than the OTA's own slew
+current could. It acts only while the OTA slews U up, so an input far below
+VCM clips the output low instead of tripping the boost against the loop.
 
 | pin | level | function |
 |---|---|---|
@@ -51,45 +55,74 @@ nodes opens after 80 clock cycles once BGOOD is high, and READY rises after
 
 ## Results
 
-Every figure below comes from the schematics (estimated wire loads, no layout
-yet), simulated by `signoff run signoff/calroot.toml` or by `signoff sim` of
-the named bench on the same netlists. Corners are typical (tt, 3.3 V, 27 C),
-slow (ss, 3.0 V, -40 C, worst-case resistors and capacitors) and fast (ff,
-3.6 V, 125 C, best-case). Open items are listed in `signoff/pending`.
+The core (geometric-mean cells, mirrors, clamp, lead resistors and state
+capacitors) is drawn in Magic and every whole-IP figure below is simulated
+with its extracted netlist (capacitance only) in place; the other blocks are
+schematics. Figures come from `signoff sim signoff/calroot.toml BENCH
+--corner tt,slow,fast` runs of the committed design made while it was
+finished, and `signoff run` in CI repeats every row. Corners are typical (tt,
+3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors and capacitors)
+and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
+`signoff/pending`.
 
-| row | limit | result | bench |
+| row | limit | result (tt, slow, fast) | bench |
 |---|---|---|---|
 | -3 dB frequency, typical, mid code | 190 to 210 kHz | 201.8 kHz | `ac` |
-| Q of the dominant pole pair | 0.64 to 0.78 | 0.707 tt, 0.699 slow, 0.714 fast | `ac` |
-| -3 dB frequency, trimmed, -40 to 125 C | 170 to 230 kHz | tt 191.5 to 206.8 (code 8), slow 189.2 to 206.1 (code 1), fast 204.5 to 219.8 (code 15) | `trim` |
-| -3 dB frequency, trimmed, 3 sigma of mismatch | 170 to 230 kHz | 186.6 to 209.8 kHz (tt, -40 and 125 C) | `trim` |
-| output offset, mean and 3 sigma | 15 mV | -18.4 tt, -18.8 slow, -18.2 fast, sigma 5.8 mV, missed | `offset` |
-| THD, 300 mVpp at 20 kHz | -40 dB | -47.7 tt, -43.5 slow, -53.4 fast | `thd` |
-| output noise, 1 kHz to 1 MHz | 250 uVrms | 156 tt, 133 slow, 188 fast | `noise` |
-| active supply current, typical | 700 uA | 309 uA (VDD 304, VDDD 5.1) | `supply` |
-| power-down current, fast, 125 C | 2 uA | 1.71 uA (VDD 0.19, VDDD 1.51) | `powerdown` |
-| output settled after EN | 20 us | 8.3 tt, 3.8 slow, 8.3 fast | `wakeup` |
-| READY after EN | 20 us | 17.3 at every corner | `wakeup` |
-| output error at READY | 1 % | 0.0003 % at every corner | `wakeup` |
-| least damping ratio | 0.4 | 0.52 tt, 0.54 slow, 0.50 fast | `stability` |
-| I0 10 us after EN | 0.5 uA | 4.45 tt, 3.44 slow, 6.46 fast | `startup` |
-| dynamic range, stretch | 60 dB | 56.7 dB tt, missed | `noise` |
+| Q of the dominant pole pair, mid code | 0.64 to 0.78 | 0.716, 0.699, 0.740 | `ac` |
+| -3 dB frequency, trimmed, -40 to 125 C | 170 to 230 kHz | 193.2 to 206.2 (code 8), 197.7 to 211.7 (code 5), 192.3 to 205.0 (code 12) | `trim` |
+| output offset, mean and 3 sigma, 30 samples | 15 mV | 12.1, 12.1, 12.8 mV (sigma 3.9 to 4.0 mV) | `offset` |
+| THD, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | `thd` |
+| output noise, 1 kHz to 1 MHz | 250 uVrms | 159, 135, 196 uVrms | `noise` |
+| active supply current after READY, signal running | 700 uA | 298.9 uA at tt (VDD 294.0, VDDD 4.9) | `supply` |
+| power-down current, fast, 125 C | 2 uA | 1.83 uA (VDD 0.32, VDDD 1.51), schematic core | `powerdown` |
+| output settled after EN | 20 us | 8.74, 8.66, 8.78 us | `wakeup` |
+| READY after EN | 20 us | 17.26 us at every corner | `wakeup` |
+| least damping ratio of the whole IP | 0.4 | 0.530, 0.533, 0.526 | `stability` |
+| I0 10 us after EN | 0.5 uA | 3.92, 3.03, 5.67 uA | `startup` |
+| dynamic range, stretch | 60 dB | 56.5, 57.9, 54.7 dB, missed | `noise` |
+| Q of the extracted core alone (`core.toml`) | 0.64 to 0.78 | 0.716, 0.699, 0.740 | `core_ac` |
 | model rows, sequencer bench and flow | | not built yet | |
 
-The design's own rows: I0/g of a cell on the real bias is 0.32 V at typical,
-0.27 V slow and 0.44 V fast (`gm`, held to 0.2 to 0.5 V); power-down after the
-nodes were charged is 1.71 uA (`powerdown`); THD at slow, 125 C, 3.0 V and
-trim code 0 is -41.6 dB (`thd`, row `thd_headroom`).
+The offset figures are from 30 samples a corner with the core extracted,
+before the trim ladder took its final step size (the mid-code resistor, and
+so the operating point, is the same). The power-down figure is from a run on
+the schematic core before it was drawn; the drawn core adds no device.
 
-The small-signal benches (ac, noise, stability, trim) start ngspice's operating
-point from a guess, the end state of a power-up transient at the slow corner
-(`benches/op_guess.inc`, made by `make op-guess`); without it no operating
-point converges at slow. The trim range has little margin at the process
-corners: the slow corner takes code 1 and the fast corner code 15, the last
-code.
+The design's own rows, all met:
 
-VCM sits at 1.65 V at typical (1.82 V slow, 1.56 V fast), lower than the 2.0 V
-first planned, because the replica followers run at low overdrive for offset.
+| row | limit | result (tt, slow, fast) | bench |
+|---|---|---|---|
+| `gm_overdrive`, I0/g of a cell on the real bias | 0.2 to 0.5 V | 0.31, 0.26, 0.42 V | `gm` (schematic cell) |
+| `trim_code_range`, code chosen at 27 C and 3.3 V | 2 to 13 | 8, 5, 12 | `trim` |
+| `thd_headroom`, slow, 125 C, 3.0 V, code 5 | -40 dB | -56.7 dB | `thd` |
+| `thd_fast_low_supply`, fast, 125 C, 3.0 V, code 12 | -40 dB | -48.4 dB | `thd` |
+| `eloop_damping`, each cell's E loop from its IB port | 0.4 | 0.70, 0.72, 0.68 | `eloop` |
+| `bias_loop`, beta-multiplier loop | 0.5 | 1 (real poles) at every corner | `bias_loop` |
+| `lshift_phase_margin`, LSHIFT through its replica | 45 deg | 57.0, 57.7, 55.6 deg | `lshift_loop` |
+| `overload_recovery_low` and `_high`, after 15 us at VCM -/+ 600 mV | 10 us | 7.3 to 9.7 us (slow worst) | `overload` |
+| `overload_clip_low` and `_high`, VOUT step over VIN step | 0.25 | 0.49 to 1.00 | `overload` |
+| `powerdown_after_run` | 2 uA | 1.83 uA | `powerdown` |
+
+The crossings of the specification's ranges (slow and cold, fast and hot at
+3.0 V, slow at 3.6 V and 125 C, and passives against transistors) are run
+outside CI by `make crossings`, at the trim code each crossing takes; every
+row holds there (`runs/crossings.md`). The tightest are Q at 0.777 with fast
+transistors at 3.0 V and 125 C (code 12) and the recovery from a low overload
+at 9.8 us in the same case. `make headroom` lists vds - vdsat of every core
+device at the slow corner around VCM (`runs/headroom.md`), and `make
+offset-groups` the offset sigma of each device group (`runs/offset_groups.md`).
+
+## Layout
+
+The core is drawn by `layout/core.tcl` from the kit's device generators, with
+every size in one table at its top. It measures 67,505 um2 (`core.area_um2`
+of `signoff run signoff/core.toml`, which passes DRC, LVS and its Q row), with
+4.7 pF of extracted wiring. The four 5 pF MIM capacitors lie over the node-1
+mirror rows, which are interdigitated two fingers at a time with a dummy at
+each end, and the three geometric-mean cells sit above them in the same
+orientation.
+
+![core layout](doc/core_layout.png)
 
 ## Sign-off
 
@@ -108,7 +141,9 @@ Yosys, Icarus Verilog and `signoff`) are those of the machine image.
 |---|---|
 | `make sim` | builds everything and runs the main job, the `ac` bench at typical, printing `f3db_khz` and `q` |
 | `make check` | the tests of the measurement code |
-| `make op-guess` | after a circuit change: reruns the power-up transient at the slow corner and rewrites `benches/op_guess.inc` |
+| `make layout` | draws the core (`build/layout/core.gds`) and writes its LVS netlist; `make layout-png` redraws `doc/core_layout.png` |
+| `make op-guess` | the small-signal benches' operating-point guess, a power-up transient at the slow corner on the extracted core; `make` runs it after any circuit or layout change |
+| `make crossings`, `make headroom`, `make offset-groups` | the runs outside CI, rewriting their tables in `runs/` |
 | `make test` | builds everything, runs the tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
 Leaf cells are xschem schematics in `xschem/`; `spice/core.spice` and
@@ -120,16 +155,20 @@ package.
 
 ## Run times
 
-On this machine, with one ngspice thread a run and eight runs at once:
+On this machine, with one ngspice thread a run and up to eight runs at once:
 
 | run | time |
 |---|---|
-| one `trim` sample at typical (32 AC sweeps: 16 codes at two conditions, each set by alterparam and reset) | about 47 s of CPU; the 63 `trim` runs at typical took 6.8 min with eight at once |
+| one `offset` sample (operating point with gmin stepping) | about 6 s of CPU; 90 samples at three corners took 9.9 CPU-minutes |
+| one `trim` sample at typical (the mid code, the two neighbours of the predicted code and the chosen code, each set by alterparam and reset) | 6.6 s of CPU alone (37 s for the earlier deck that swept all 16 codes twice); 17 s at the fast corner |
+| one `supply` run (4 us of the kit-cell sequencer with VDD off, then 62 us of signal) | 11.5 min of CPU |
+| one `powerdown` run (kit cells, 10 us) | about 17 min of CPU |
+| one `thd` run, sequencer as its RTL in d_cosim | about 4 min of CPU |
+| one `overload` run (78 us, sequencer in d_cosim) | about 2 min of CPU |
 | one `wakeup` run at typical, sequencer as its RTL in d_cosim | 52 s |
-| one `wakeup` run at typical, sequencer as kit cells (`make wakeup-cells`) | not finished: a run was stopped after 52 min |
-| one `supply` run (kit cells, 6.2 us) | about 20 min |
-| one `powerdown` run (kit cells, 10 us) | about 15 min |
-| whole `.ci/run` (build, tests and `signoff run`) | about 37 min; its `spec` check took 2175 s |
+| `make all` (netlists, sequencer, layout, operating-point guess) | about 1 min, most of it the guess's power-up transient |
+| `make crossings` (outside CI) | 27 min on eight cores, 167 CPU-minutes |
+| whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 21 min 16 s real and 83.7 CPU-minutes user on eight cores (`time .ci/run` with an empty HOME); its `spec` check took 1199 s |
 
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than

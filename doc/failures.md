@@ -169,3 +169,208 @@ counted twice.
 Fix: the d_cosim wrapper takes an unknown input as 0. The model now gives
 CLAMP at 8.26 us and READY at 17.26 us after EN at typical, against 8.22 us
 and 17.22 us for the kit cells.
+
+## THD of -35 dB at code 0, hot and at 3.0 V
+
+At ff, 3.0 V, 125 C and trim code 0 the cells' E node ran out of pull-up at
+the positive peak again (-35.3 dB, harmonics 2 to 7 within 4 dB of each other).
+The 50 kOhm pull-up gave a fixed current that falls with supply and rises
+with temperature by the rppd's TC, while the expander current it must carry
+grows with I0, which is largest at code 0 on the fast corner.
+
+Fix: the pull-up is a diode-connected pMOS (42.4/2 um) at M1's gate, so it
+carries about six times I0 whatever the code, corner and temperature, against
+1.5 Ix, which reaches 4.4 I0 at +150 mV when slow at a high code. The same
+case now gives -56.3 dB (`thd` at fast, 3.0 V, code 0, schematic).
+
+## Offset from an operating point that was not one
+
+The first offset bench built on ngspice's operating point printed -0.06 mV for
+28 of 30 mismatch samples at the slow corner. Newton from the guess failed,
+gmin and source stepping failed, and ngspice's transient fallback settled to
+the all-zero state, where VDD read 0 V and a check of BGOOD against half of
+v(vdd) passed.
+
+Fix: the bench checks VDD, BGOOD, U, PD and CLAMP against fixed levels, and
+starts with gmin stepping (`noopiter`), which converges for every sample at
+every corner. The run log of each sample shows no transient fallback.
+
+## Drawn core: mirror fingers 0.5 um narrow in LVS
+
+The first extraction gave XPUD and XPUO 12 um wide and XP1D and XP1O 24 um
+against 13 um and 26 um. The layout script divided the total width by the
+finger count in Tcl integers, so 13/2 became 6.
+
+Fix: the division is done in floating point, and the script stops when a
+finger width is off the 10 nm grid.
+
+## Drawn core: Via1 enclosure and implant spacing at the kit's MOS generator
+
+KLayout's deck found 432 V1.c errors and 216 pSD.i, pSD.j errors in the first
+GDS. The generator's source and drain vias leave 5 nm of Metal1 around the cut
+where V1.c asks for 10 nm. With only the top gate contact drawn, the guard
+ring's implant comes to 0.22 um from the lower gate end, where 0.40 um is needed
+inside ThickGateOx.
+
+Fix: the generator draws no vias and the script places its own inside the
+Metal1 stripe, and every gate gets a contact at both ends. The 0.5 um clamp
+switches also needed narrow straps and a narrow gate via (M2.b) and a Metal1
+patch on the lower gate contact (M1.d).
+
+## Drawn core: rppd missing in LVS
+
+Magic writes rppd without EXTBlock (111/0), so the extraction found no
+resistor at all.
+
+Fix: `layout/extblock.py` adds EXTBlock 0.18 um around each rppd's poly in the
+GDS that Magic writes.
+
+## Whole-IP benches probing inside the extracted core
+
+With the extracted core in place, ac, noise and stability stopped with "no such
+device" on the I0 probe of the input cell's M1, because the extracted core is
+flat and its devices are renumbered.
+
+Fix: those benches now check that the bias runs from its own mirror gate
+(`xdut.xbias.ngate` above 0.5 V). The startup bench and the operating-point
+guess still read I0 inside the core and are listed as pending.
+
+## Core area five times the plan
+
+The drawn core is 167,770 um2 against the plan's 35,000 um2. The node-1 mirror
+copies are 0.46 um fingers of 10 um length, and each finger drawn with its own
+guard ring takes a 13 um pitch, so the 50-finger row of XN1B and XN2B alone is
+670 um wide. The plan counted gate area only.
+
+Fix: each device, or each matched group of fingers, is now one call of the kit
+generator with one guard ring, and the four state capacitors lie over the
+mirror rows, which use nothing above Metal4. The core is 67,500 um2 in
+`signoff run signoff/core.toml`.
+
+## Drawn core: fault patch out of date
+
+After the mirror sizes changed, `signoff run signoff/core.toml` stopped at the
+fault check because one hunk of `faults/layout_mirror_gate.patch` no longer
+applied to the size table.
+
+Fix: the patch context follows the script again, and the planted finger is
+caught by LVS.
+
+## Drawn core: every port on the substrate
+
+The first build with multi-finger groups shorted all ports together. Magic's
+`findlabel` only prints a message when a label is missing and leaves the box
+where the last label was, so the script took the gate contact for the source
+and drain of every single-finger device.
+
+Fix: the script asks only for the labels the generator writes, D, S and G for
+one finger and D0, S1 and G0 for more, and steps along the stripes by their
+pitch.
+
+## Drawn core: end dummies counted in LVS
+
+With the node-1 pairs interdigitated finger by finger (ABBA), the end stripes
+were drains, and the dummies shorted to them had their gate on VSS. LVS drops a
+dummy only when all its terminals are on one net, so it counted them as extra
+devices.
+
+Fix: the node-1 pairs are interdigitated by finger pairs that share a drain,
+so every group begins and ends on a source at the body net and the dummies take
+that net on all terminals. The script stops on a dummy next to any other
+stripe. The 17-finger diodes have no dummies, since an odd count ends on a
+drain.
+
+## Trim range too narrow at the process corners
+
+With R = 24 + code units (24 to 39) the slow corner took code 1 and the fast
+corner code 15, the last one, and the fast corner with best-case passives
+would have needed a code beyond the range. A first widening to 16 + 2 code
+units (16 to 46) still put the fast corner at code 13, the highest code that
+leaves two spare. The cut-off does not go exactly as 1/R: between the mid code
+and the fast corner's code it went as R^-0.84 (252.9 kHz at mid code, 201.1 kHz
+at 42 units), because the cell and mirror poles and the lead zero do not scale
+with R, so every corner needs a larger step than the 1/R estimate.
+
+Fix: R = 12 + 2.5 code units (24 + 5 code half units of 476 Ohm), still
+32 units at the mid code, so the cut-off and I0 at typical are unchanged. The
+slow corner now takes code 5 and the fast corner code 12.
+
+## BGOOD trip followed the trim code
+
+The BGOOD sink was degenerated by a fixed 66 units, while I0 goes as 1/R^2
+of the trimmed resistor, so the trip fraction goes as (R/66)^2. With the
+wider trim range it would reach about 1.0 at code 15, where BGOOD might never
+rise.
+
+Fix: the degeneration is a second ladder, 26 + 5 code units, switched by the
+same trim lines, so it stays near twice R at every code. The block deck
+`bias_bgood` gives a trip at 0.50 of I0 at mid code (typical), and copies of it
+at codes 0 and 15 give 0.40 to 0.57 over the three corners.
+
+## No operating point at ff, worst-case passives, 3.6 V, 27 C
+
+The trim deck's last operating point failed there: Newton, gmin and source
+stepping all stopped, and ngspice's transient fallback evaluates the supply
+sources at t = 0, where their PWL is 0 V, so it returned an unpowered circuit.
+The deck also took the run's supplies from that operating point and so set VDD
+to 0 V for the last sweep.
+
+Fix: the deck reads the run's supplies from the sources' dc values before any
+analysis, and allows Newton 500 steps (itl1), after which dynamic gmin stepping
+converges to the woken filter. The deck now checks every operating point that
+it sweeps (clamp open, PD low, I0 above 1 uA, both state nodes within 20 mV of
+U) and prints an error when one fails, so the run fails plainly where the
+earlier deck left a code out.
+## U oscillating while VIN is 600 mV below VCM
+
+With VIN stepped to VCM - 600 mV after READY, U swung between 0.30 V and 1.31 V
+at about 1.5 MHz for as long as the overload lasted, and VOUT rose by 28 mV
+instead of falling (the `overload` bench at typical gave a clip gain of
+-0.047). U's target there is about 0.28 V, below the trip point of the boost
+detector MD, which is where a DC sweep holds U. The boost fired, MNW lifted U
+far above the trip point, the OTA pulled it back down with its 2 I0 of sink
+current, and the cycle repeated. The expander in GM_u rectified the swing, so
+its mean current rose and VOUT moved against VIN.
+
+Fix: a second pull-down on the boost node, MDE, with its gate on the OTA's
+mirror node and a quarter of the mirror diode's width. The mirror carries about
+I0 whenever the loop is in regulation, the overload included, and up to 2 I0
+while the OTA pulls U down. It drops near zero only while the OTA slews U up,
+so the boost now acts only at wake-up and on the way back from an overload. U
+then sits at VIN - VSG (0.28 V at typical) with no ripple, VOUT clips in the
+input's direction on both sides, and it comes back within 3 mV in 3.8 to 6.5 us
+at tt, slow and fast.
+
+## Supply run of a quarter of an hour
+
+Measured over a whole signal period with a kit-cell copy of the sequencer in
+the same transient, the supply bench took 14.5 CPU-minutes at typical: the
+copy's flip-flops need a charge tolerance of 1e-16, and that option slowed the
+whole 75 us run. Without it the copy stopped with "timestep too small" in its
+first clock burst.
+
+Fix: two transients in one deck. The first, 4 us long with the tight
+tolerance, lets the copy count and gives its VDDD current; the second, with
+the copy's clock stopped and the default tolerance, runs the signal period
+with the IP in its woken state.
+
+## Q of 0.77 at fast on the extracted core
+
+The first compact layout raised Q by 0.04 to 0.05 at every corner (0.774 at
+fast against 0.78), because the 20 um mirror gates and their tracks put 0.6
+to 1.1 pF on IU, I1 and I2 and lowered the mirror poles.
+
+Fix: the lead resistors go from 22 to 30 um, re-tuned on the extracted
+netlist, and Q at the mid code is 0.707 at typical and 0.731 at fast
+(`core_ac`, extracted).
+
+## Trim ladder broken by a bus width
+
+Widening the ladder's segments from 5 to 6 half units changed the resistor
+instances' bus widths but not the widths of the net labels between them, so
+xschem joined the chain wrongly. The power-up transient that makes the
+operating-point guess then ended with U at 0.59 V and both state nodes near
+0 V at every corner, and make stopped there.
+
+Fix: the net labels follow the instance widths (N resistors, N - 1 inner
+nodes), and the netlist's 213 rppd were counted against the ladder.
