@@ -4,7 +4,8 @@
 // the rising edge of its output (the falling edge of CLK), which rests high while EN is low.
 // EN rising can therefore only shorten a low phase and never adds an active edge, and that edge
 // can only disturb the first synchroniser stages, because every other flop holds its reset value
-// until EN has been synchronised.
+// until EN has been synchronised. BGOOD falling while EN is high sends the count back to N1, so
+// CLAMP closes and READY drops, and the N2 - N1 settling interval runs again once BGOOD is back.
 
 module sequencer (
   input  logic clk,
@@ -46,11 +47,12 @@ module sequencer (
   assign running   = en_sync[1];
   assign bias_good = bgood_sync[1];
 
-  // count holds at N1 until the bias is good, and stops at N2
+  // count holds at N1 until the bias is good, stops at N2, and falls back to N1 when the bias drops
   assign advance = running && count != N2 && (count != N1 || bias_good);
 
   always_ff @(posedge clk_gated or negedge en)
     if (!en) count <= 8'd0;
+    else if (running && !bias_good && count > N1) count <= N1;
     else if (advance) count <= count + 8'd1;
 
   // registered, so counter transitions cannot glitch the outputs
