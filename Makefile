@@ -12,10 +12,11 @@ SEQ := build/seq/sequencer.spice
 SEQ_CELLS := build/seq/sequencer_cells.spice
 COSIM := build/seq/sequencer_cosim
 GUESS := build/op_guess/op_guess.inc
+MODEL := build/model/calroot.osdi
 
-.PHONY: all netlists seq layout layout-png sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
+.PHONY: all netlists seq layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
-all: netlists seq layout $(GUESS)
+all: netlists seq layout $(MODEL) $(GUESS)
 
 netlists: $(NETLISTS)
 
@@ -71,6 +72,13 @@ $(SEQ): rtl/sequencer.sv synth/sequencer.ys
 	mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/sequencer.ys
 	@grep -qi '^\.subckt sequencer' $@ || { echo "yosys gave no sequencer netlist"; exit 1; }
+
+# the Verilog-A model, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): model/calroot.va
+	mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # the main job: the ac bench at typical
 sim: all
