@@ -14,7 +14,7 @@ COSIM := build/seq/sequencer_cosim
 GUESS := build/op_guess/op_guess.inc
 MODEL := build/model/calroot.osdi
 
-.PHONY: all netlists seq layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
+.PHONY: all netlists seq seq-bench layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
 all: netlists seq layout $(MODEL) $(GUESS)
 
@@ -79,6 +79,15 @@ model: $(MODEL)
 $(MODEL): model/calroot.va
 	mkdir -p build/model
 	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# the sequencer's testbench and reset test in Icarus, as signoff runs them
+seq-bench:
+	$(PYTHON) benches/seq/seq_bench.py
+
+# THD against amplitude and frequency on the model, transistor points beside it;
+# rewrites runs/thd_sweep.md and runs/thd_sweep.csv
+thd-sweep: all
+	$(PYTHON) model/thd_sweep.py
 
 # the main job: the ac bench at typical
 sim: all
