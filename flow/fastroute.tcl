@@ -1,0 +1,4 @@
+# Global routing on Metal2 to Metal5 with 30 % of each layer held back. With
+# the platform's 5 % and its tracks, both routing steps took twice as long.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
