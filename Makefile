@@ -14,7 +14,7 @@ COSIM := build/seq/sequencer_cosim
 GUESS := build/op_guess/op_guess.inc
 MODEL := build/model/calroot.osdi
 
-.PHONY: all netlists seq seq-bench layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
+.PHONY: all netlists seq seq-bench flow plots layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
 all: netlists seq layout $(MODEL) $(GUESS)
 
@@ -88,6 +88,14 @@ seq-bench:
 # rewrites runs/thd_sweep.md and runs/thd_sweep.csv
 thd-sweep: all
 	$(PYTHON) model/thd_sweep.py
+
+# the sequencer through OpenROAD-flow-scripts: worst slack of slow and fast, and route violations
+flow:
+	$(PYTHON) flow/seq_flow.py
+
+# the datasheet's plots from fresh runs and runs/thd_sweep.csv (matplotlib, outside CI)
+plots: all
+	$(PYTHON) doc/plots.py
 
 # the main job: the ac bench at typical
 sim: all

@@ -20,6 +20,8 @@ let woken = clamp_op lt 0.3 and pd_op lt 0.3 and bias_op gt 0.5 and error1 lt 0.
 if woken
   save all
   noise v(vout) vsig dec 20 1k 1meg
+  setplot noise1
+  write noise.raw onoise_spectrum
   setplot noise2
   let noise_uvrms = 1e6*onoise_total
   let dr_db = 20*log10(0.3/(2*sqrt(2))/onoise_total)

@@ -10,6 +10,7 @@ VSIG vins vcmb DC 0
 
 .control
 tran 20n 30u uic
+write wakeup.raw v(vout) v(ready) v(en) v(xdut.u) v(xdut.clamp)
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_release when v(xdut.clamp)=1.5 fall=1

@@ -6,8 +6,6 @@ requirements and the plan. The table keeps each fault that they showed with a
 failing case, its severity, what the design does about it, and the test or run
 that covers it. Cases R1 to R11 come from the first review, C1 to C3 from a
 second one, and the D cases from a review of the first cut at its corners.
-"Pending" names the stage that brings a missing test: model and flow (the
-Verilog-A model, the sequencer bench and its OpenROAD flow).
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +32,9 @@ Verilog-A model, the sequencer bench and its OpenROAD flow).
        the cells' subtractor mirror, not in the bias copies. Both now have
        four times the area (attempt 2 in the offset record).
      - ``offset`` with 30 samples at every corner; ``make offset-groups``
-       prints the sigma of each device group (``runs/offset_groups.md``).
+       prints the sigma of each device group on the schematics. Its table
+       from the first cut is in the offset attempts record (sigma by device
+       group); it has not been rerun on the final sizes.
    * - R3
      - The cell and mirror poles raise the cut-off by 5 to 12 %, and a model
        without them misses the agreement row at the fast corner.
@@ -42,8 +42,10 @@ Verilog-A model, the sequencer bench and its OpenROAD flow).
      - The mid code is centred on the measured response; a 15.5 kOhm lead
        resistor in series with each state capacitor cancels the excess phase.
        The model carries one pole per path.
-     - ``ac`` and ``trim``. Pending (model and flow): ``model`` against
-       ``ac`` at every corner.
+     - ``ac`` and ``trim``; ``model`` (row ``model_agreement``) fits one pole
+       to each path's excess phase from the core's block sweep and compares
+       the model with the transistors' signal path at every corner (within
+       3 %).
    * - R4
      - Slow, -40 C, 3.0 V: a cascode in the expander's stack goes into
        triode at the positive peak.
@@ -65,7 +67,10 @@ Verilog-A model, the sequencer bench and its OpenROAD flow).
        and U was undriven while clamped.
      - high
      - One polarity table; LSHIFT charges both capacitors while clamped.
-     - ``wakeup`` at every corner. Pending (model and flow): ``seq_bench``.
+     - ``wakeup`` at every corner; ``seq_bench`` (row ``sequencer_bench``)
+       checks every output in every state against a reference model, with
+       EN dropping and glitching, and a reset test fails on any unknown
+       output once EN is low.
    * - R7
      - With CLK running in power-down, the synchroniser flops alone break the
        2 uA row.

@@ -34,13 +34,16 @@ def signoff_sim(bench_name, corner, out, at=None):
     return result.stdout
 
 
-def transistor_point(corner, mvpp):
+def transistor_point(corner, mvpp, reuse=False):
+    # signoff sim also runs the other thd rows' conditions at this corner; only the plain one counts
     out = OUT / f"thd_{corner}_{mvpp}"
-    signoff_sim("thd", corner, out, at=f"amp={mvpp / 2000:g}")
-    raws = list(out.rglob("thd.raw"))
-    if len(raws) != 1:
-        raise SystemExit(f"thd at {mvpp} mVpp left {len(raws)} raw files in {out}")
-    plot = read_raw(raws[0])[0]
+    amp = f"{mvpp / 2000:g}"
+    raw = out / "spec" / "thd" / f"{corner}_amp_{amp}" / "thd.raw"
+    if not (reuse and raw.is_file()):
+        signoff_sim("thd", corner, out, at=f"amp={amp}")
+    if not raw.is_file():
+        raise SystemExit(f"thd at {mvpp} mVpp wrote no {raw}")
+    plot = read_raw(raw)[0]
     return thd(plot.scale, plot.vector("v(vout)").real, 20e3, periods=2).thd_db
 
 
@@ -49,10 +52,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", type=Path, default=ROOT / "runs" / "thd_sweep.md")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="keep simulations already in build/thd_sweep")
     args = parser.parse_args()
 
     # parameters from the model bench's own block sweeps at this corner
-    signoff_sim("model", args.corner, OUT / "bench")
+    if not (args.reuse and list((OUT / "bench").rglob("model_params.json"))):
+        signoff_sim("model", args.corner, OUT / "bench")
     found = list((OUT / "bench").rglob("model_params.json"))
     if len(found) != 1:
         raise SystemExit(f"the model bench left {len(found)} parameter files")
@@ -67,7 +72,7 @@ def main():
 
     with ThreadPoolExecutor(args.jobs) as pool:
         transistors = dict(zip(TRANSISTOR_MVPP,
-                               pool.map(lambda mvpp: transistor_point(args.corner, mvpp), TRANSISTOR_MVPP)))
+                               pool.map(lambda mvpp: transistor_point(args.corner, mvpp, args.reuse), TRANSISTOR_MVPP)))
 
     def verdict(value):
         return "meets -50 dB" if value <= STRETCH_DB else ("meets -40 dB" if value <= LIMIT_DB else "misses -40 dB")
@@ -88,9 +93,12 @@ def main():
     for mvpp, value in by_amplitude.items():
         transistor = f"{transistors[mvpp]:.1f}" if mvpp in transistors else "not run"
         lines.append(f"| {mvpp} | {value:.1f} | {transistor} | {verdict(value)} |")
-    lines += ["", "## At 300 mVpp", "", "| frequency (kHz) | model THD (dB) |", "|---|---|"]
+    lines += ["", "## At 300 mVpp", "",
+              "The specification's THD limit is stated at 20 kHz only; the other frequencies are held to "
+              "it here to show where the filter's own harmonics pass it.", "",
+              "| frequency (kHz) | model THD (dB) | model against the limits |", "|---|---|---|"]
     for hz, value in by_frequency.items():
-        lines.append(f"| {hz / 1e3:g} | {value:.1f} |")
+        lines.append(f"| {hz / 1e3:g} | {value:.1f} | {verdict(value)} |")
     lines.append("")
     args.record.write_text("\n".join(lines))
 

@@ -209,6 +209,35 @@ module sequencer_tb;
 
   string normal_pd, normal_clamp, normal_ready;
 
+  // EN low for 20 ns, offset from a falling edge, in the middle of a run
+  task automatic en_low_pulse(input string name, input realtime offset);
+    start(name);
+    wake();
+    wait_edge(200);
+    #offset;
+    drive_en(1'b0);
+    #20ns;
+    drive_en(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
+           {normal_ready, at_en(0), normal_ready});
+  endtask
+
+  // EN high for 20 ns from power-down, then a full wake-up
+  task automatic en_high_pulse(input string name, input realtime offset);
+    start(name);
+    bgood = 1'b1;
+    #offset;
+    drive_en(1'b1);
+    #20ns;
+    drive_en(1'b0);
+    clocks(20);
+    expect_levels("powered_down", 1, 1, 0);
+    drive_en(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+  endtask
+
   initial begin
     realtime rose;
     realtime opening;
@@ -309,38 +338,11 @@ module sequencer_tb;
     finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
            {normal_ready, at_en(0), normal_ready});
 
-    start("en_low_short_clk_low");
-    wake();
-    wait_edge(200);
-    #10ns;
-    drive_en(1'b0);
-    #20ns;
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    en_low_pulse("en_low_short_clk_low", 10ns);
 
-    start("en_low_short_clk_high");
-    wake();
-    wait_edge(200);
-    #60ns;
-    drive_en(1'b0);
-    #20ns;
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    en_low_pulse("en_low_short_clk_high", 60ns);
 
-    start("en_low_short_across_edge");
-    wake();
-    wait_edge(200);
-    #90ns;
-    drive_en(1'b0);
-    #20ns;
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    en_low_pulse("en_low_short_across_edge", 90ns);
 
     // EN high for one clock or less from power-down must leave nothing behind
     start("en_high_one_clock");
@@ -365,41 +367,11 @@ module sequencer_tb;
     wait_edge(READY_EDGE + 20);
     finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
 
-    start("en_high_short_clk_low");
-    bgood = 1'b1;
-    #2ns;
-    drive_en(1'b1);
-    #20ns;
-    drive_en(1'b0);
-    clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    en_high_pulse("en_high_short_clk_low", 2ns);
 
-    start("en_high_short_clk_high");
-    bgood = 1'b1;
-    #35ns;
-    drive_en(1'b1);
-    #20ns;
-    drive_en(1'b0);
-    clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    en_high_pulse("en_high_short_clk_high", 35ns);
 
-    start("en_high_short_across_edge");
-    bgood = 1'b1;
-    #65ns;
-    drive_en(1'b1);
-    #20ns;
-    drive_en(1'b0);
-    clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
-    drive_en(1'b1);
-    wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    en_high_pulse("en_high_short_across_edge", 65ns);
 
     // BGOOD late: the count holds at N1 with CLAMP asserted
     start("bgood_late");

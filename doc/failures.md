@@ -374,3 +374,29 @@ operating-point guess then ended with U at 0.59 V and both state nodes near
 
 Fix: the net labels follow the instance widths (N resistors, N - 1 inner
 nodes), and the netlist's 213 rppd were counted against the ladder.
+
+## Model cut-off 9 % low from node 2's admittance
+
+The first model bench fitted the capacitor, lead resistor and node capacitance
+of V2 the same way as V1's, from the admittance seen by a source holding V2.
+But cell 2 answers at the same port through the b mirror, and that path is not
+one clean pole above the cut-off, so the fit gave 12.8 pF, 18.7 kOhm and
+1.2 pF. The model's cut-off came out at 182.9 kHz against 201.8 kHz on the
+transistors at typical (9.4 %).
+
+Fix: node 2 takes node 1's capacitor and lead resistor (the same devices at
+the same corner), and its own capacitance is what is left of its admittance
+between 20 and 300 kHz once cell 2's path is taken off. The error is now
+2.0 % at typical, 1.4 % slow and 2.9 % fast.
+
+## Model THD without the cells' curvature
+
+With a pure square law in the cells, the model gave -87.5 dB of THD at
+typical (the level shifter's and the follower's quadratic terms alone), while
+the transistors give -48.2 dB. The core's DC sweep shows why: the input path's slope rises by about
+5 % from -150 mV to +150 mV around the operating point, and the feedback cell
+cancels that only at low frequency.
+
+Fix: each cell carries a curvature term theta, fitted with VT from the same
+sweep. The model now gives -49.1, -44.4 and -56.3 dB at the three corners
+against -48.2, -43.6 and -53.8 dB on the transistors.

@@ -1,0 +1,226 @@
+# calroot datasheet
+
+calroot is a second-order Butterworth lowpass filter macro for IHP SG13G2
+with a 200 kHz cut-off. It is meant to sit between a motor-drive phase-current
+sense amplifier and the ADC that samples it, as the anti-alias filter. It is
+DC-coupled with unity gain, drives the ADC's 2 pF sampling capacitor directly,
+and has a power-down mode, a 4-bit cut-off trim and a READY flag that tells the
+ADC when the output has settled after enable.
+
+Inside, the filter works in the square-root domain. Each of the two states is
+a voltage on a grounded 10 pF MIM capacitor, charged by sums of geometric-mean
+currents sqrt(I0 Ix) that are linear in the input voltages of MOS square-law
+expanders. A constant-gm bias on a poly resistor sets I0, so the cut-off goes
+as 1/(RC) and one trim code per die holds it over temperature.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | supply of the sequencer and of the logic pins |
+| VSS | ground | 0 V | common ground and substrate |
+| VIN | input | VCM +/- 150 mV | filter input, DC-coupled, 300 mVpp full scale |
+| VCM | output | 1.66 V typical (1.79 V slow, 1.51 V fast) | common mode that the sense amplifier should use |
+| VOUT | output | equal to VIN at DC | filter output, for a capacitive load up to 2 pF |
+| EN | input | VDDD logic | high enables the macro, low is power-down (asynchronous) |
+| CLK | input | VDDD logic, 10 MHz | sequencer clock, may keep running in power-down |
+| TRIM[3:0] | input | VDDD logic, static | cut-off trim code, mid code 1000b |
+| READY | output | VDDD logic | high once VOUT has settled after enable |
+
+VCM values are the operating points of the model bench's signal-path runs at
+the three corners (schematic blocks with the extracted core).
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VDD | 3.0 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| junction temperature | -40 to 125 C |
+| input | VCM +/- 150 mV for the specified figures |
+| load on VOUT | 2 pF |
+| CLK | 10 MHz, 20 ns edges or faster |
+
+The corners used for every figure below are typical (tt, 3.3 V, 27 C, VDDD
+1.2 V), slow (ss, 3.0 V, -40 C, VDDD 1.08 V, worst-case resistors and
+capacitors) and fast (ff, 3.6 V, 125 C, VDDD 1.32 V, best-case resistors and
+capacitors). Every bench drives the inputs through 2 kOhm with 20 ns edges and
+loads VOUT with 2 pF.
+
+## Wake-up
+
+EN low holds the macro in power-down at once, without the clock: every bias
+branch is off, the two state nodes are clamped to the input level shifter's
+output, READY is low, and nothing in the sequencer toggles even with CLK
+running. When EN rises, the bias starts immediately. The sequencer counts
+falling edges of CLK and works through this table.
+
+| phase | PD (internal) | CLAMP (internal) | READY |
+|---|---|---|---|
+| EN low | 1 | 1 | 0 |
+| EN high, count below 80 | 0 | 1 | 0 |
+| count at 80 or more, bias good (BGOOD) | 0 | 0 | 0 |
+| count at 170, bias good | 0 | 0 | 1 |
+
+EN and BGOOD each pass a two-stage synchroniser, and the outputs are
+registered, so the clamp opens 83 clock edges after EN (8.3 us at 10 MHz) and
+READY rises 173 edges after EN (17.3 us). The count waits at 80 until BGOOD is
+high, so a slow bias start or a late VDD only delays both steps.
+
+If BGOOD falls while EN is high after the clamp has opened (with READY high
+or not), the count goes back to 80. The clamp closes and READY falls two clock
+edges after BGOOD is first sampled low. Once BGOOD is sampled high again the
+clamp opens two edges later, and READY rises 90 edges (9 us) after that, as in
+a wake-up with a late bias. The ADC should treat READY low as "do not
+convert".
+
+## Integration
+
+- EN must be low while VDDD ramps. The macro has no power-on reset of its own,
+  and the SoC's register reset holding EN low is what clears the sequencer.
+  With VDDD absent, the PD and CLAMP level shifters rest in the power-down
+  state, so the analog part draws no bias current.
+- VDD may come up after EN has risen. The count then holds at 80 until the
+  bias reports BGOOD, and READY follows 90 clocks after that (see the late
+  supply runs below).
+- Drive VIN around VCM. The sense amplifier should take its output common
+  mode from the VCM pin, because VCM tracks the level shifter's operating
+  point over process and temperature (about 280 mV from the fast to the slow
+  corner). VCM can source or sink only a small current and should see no more
+  than a few pF.
+- Pick the trim code at test, at 27 C and 3.3 V: measure the cut-off at the
+  mid code (1000b), then choose the code that brings it nearest 200 kHz. The
+  resistor is 16 + 6 code half units, so the cut-off goes roughly as
+  64 / (16 + 6 code) of its mid-code value. Simulation puts typical dies at
+  code 8, slow ones at code 5 and fast ones at code 12, and the code then holds
+  the cut-off within 170 to 230 kHz from -40 to 125 C.
+- An input outside the range clips: VOUT follows VIN monotonically to the
+  clip level on either side, and comes back within 3 mV of its earlier value
+  within 10 us of the input returning after 15 us at VCM +/- 600 mV.
+- Keep clocks and digital wires away from the core's state capacitors; the
+  hard macro already routes none over them.
+
+## Results
+
+Every row of the specification's limits and of the design's own
+configuration, its limit, and the worst figure over the corners where the row
+applies. "IP, core extracted" means the whole macro simulated with the drawn
+core's extracted netlist (capacitance only) and the other blocks as
+schematics; "model" means the Verilog-A model with its parameters taken from
+block sweeps of the same netlists at that corner. Figures are from
+`signoff run` in the CI run of `.ci/run` on a clean clone, 2026-12-23, unless
+the run column names another.
+
+| row | limit | figure (tt, slow, fast, or worst) | source | run |
+|---|---|---|---|---|
+| cutoff_typical, -3 dB frequency at typical, mid code | 190 to 210 kHz | 201.8 kHz | IP, core extracted | `ac` |
+| q_factor, Q of the dominant pole pair | 0.64 to 0.78 | 0.716, 0.699, 0.740 | IP, core extracted | `ac` |
+| cutoff_trimmed, -40, 27 and 125 C at the 27 C code | 170 to 230 kHz | 192.3 to 211.7 kHz | IP, core extracted | `trim` |
+| cutoff_mismatch, 3 sigma of 30 samples at -40 and 125 C | 170 to 230 kHz | 188.3 to 211.7 kHz | IP, core extracted | `trim` |
+| offset, mean and 3 sigma of 30 samples | +/- 15 mV | 12.1, 12.1, 12.8 mV | IP, core extracted | `offset` |
+| thd, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | IP, core extracted | `thd` |
+| noise, 1 kHz to 1 MHz, .noise | 250 uVrms | 159, 135, 196 uVrms | IP, core extracted | `noise` |
+| supply_active, VDD and VDDD, signal running | 700 uA | @SUPPLY@ at tt | IP, core extracted | `supply` |
+| supply_powerdown, fast, 125 C, clock running | 2 uA | @POWERDOWN@ | IP, core extracted | `powerdown` |
+| wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
+| wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
+| wakeup_ready_error, VOUT error when READY rises | 1 % | 0.0003, 0.0023, 0.0003 % | IP, core extracted | `wakeup` |
+| model_agreement, model against transistors, -3 dB frequency | 5 % | @AGREE@ | model and IP, core extracted | `model` |
+| thd_model, stretch, 300 mVpp at 20 kHz | -50 dB | @THDMODEL@ | model | `model` |
+| dynamic_range, stretch, typical | 60 dB | 56.5 dB, missed | IP, core extracted | `noise` |
+| stability, least damping ratio of the IP's poles | 0.4 | 0.530, 0.533, 0.526 | IP, core extracted | `stability` |
+| startup, I0 10 us after EN | 0.5 uA | 3.92, 3.03, 5.67 uA | IP, core extracted | `startup` |
+| sequencer_bench, failed checks | 0 | 0 of 163 | RTL in Icarus | `seq_bench` |
+| sequencer_setup, worst of slow and fast, 5 % derate | 0 ns | @SETUP@ | routed sequencer | `seq_flow` |
+| sequencer_hold, worst of slow and fast, 5 % derate | 0 ns | @HOLD@ | routed sequencer | `seq_flow` |
+| sequencer_route, route and antenna violations | 0 | @ROUTE@ | routed sequencer | `seq_flow` |
+| core_q, Q of the extracted core on the IP's bias | 0.64 to 0.78 | 0.716, 0.699, 0.740 | core, extracted | `core_ac` (`signoff/core.toml`) |
+| gm_overdrive, I0 over g of a cell | 0.2 to 0.5 V | 0.31, 0.26, 0.42 V | IP, core extracted | `gm` |
+| powerdown_after_run, after EN high then low | 2 uA | @PDRUN@ | IP, core extracted | `powerdown` |
+| thd_headroom, slow, 125 C, 3.0 V, code 5 | -40 dB | -56.7 dB | IP, core extracted | `thd` |
+| thd_fast_low_supply, fast, 125 C, 3.0 V, code 12 | -40 dB | -48.4 dB | IP, core extracted | `thd` |
+| eloop_damping, each cell's E loop | 0.4 | 0.70, 0.72, 0.68 | IP, core extracted | `eloop` |
+| trim_code_range, code chosen at 27 C | 2 to 13 | 8, 5, 12 | IP, core extracted | `trim` |
+| bias_loop, beta-multiplier loop | 0.5 | 1.0 (real poles) at every corner | IP, core extracted | `bias_loop` |
+| overload_recovery_low, after 15 us at VCM - 600 mV | 10 us | 8.36, 9.74, 7.27 us | IP, core extracted | `overload` |
+| overload_recovery_high, after 15 us at VCM + 600 mV | 10 us | 6.14, 7.48, 5.13 us | IP, core extracted | `overload` |
+| overload_clip_low, VOUT step over VIN step | 0.25 | 0.58, 0.49, 0.80 | IP, core extracted | `overload` |
+| overload_clip_high | 0.25 | 1.00, 0.99, 1.00 | IP, core extracted | `overload` |
+| overload_wrong_way, excursion against the input | 3 mV | 0.11, 0.00, 0.01 mV | IP, core extracted | `overload` |
+| overload_u_ripple, U peak to peak late in an overload | 3 mV | 0.0 mV at every corner | IP, core extracted | `overload` |
+| lshift_phase_margin, LSHIFT through its replica | 45 deg | 57.0, 57.7, 55.6 deg | IP, core extracted | `lshift_loop` |
+
+Two stretch rows are missed and gate nothing. The dynamic range is 56.5 dB
+against 60 dB, set by the output noise at typical, and the model's THD at the
+slow corner is @THDSLOW@ against -50 dB. No further attempt has been made on
+either.
+
+The crossings of the specification's ranges (slow and cold, fast and hot at
+3.0 V, slow at 3.6 V and 125 C, passives against transistors) are run outside
+CI by `make crossings` and recorded in `runs/crossings.md`. The tightest case
+there is Q at 0.777 with fast transistors at 3.0 V and 125 C (code 12).
+
+## Typical curves
+
+![Magnitude response at the trimmed codes](response.png)
+
+Magnitude response of the IP with the extracted core at the three corners,
+each at the trim code that corner takes at 27 C (`make plots`, `ac` bench
+with `--at code=N`).
+
+![THD against amplitude](thd.png)
+
+THD at 20 kHz against input amplitude at typical: the line is the model, the
+points are the `thd` bench on the IP with the extracted core (`make
+thd-sweep`, recorded in `runs/thd_sweep.md` with the sweep against frequency).
+
+![Output noise density](noise.png)
+
+Output noise density at typical from `.noise` (`noise` bench, extracted
+core). The sequencer is idle in normal operation, so `.noise` covers the
+whole macro.
+
+![Wake-up](wakeup.png)
+
+Wake-up at typical from power-down with both state nodes at 0 V (`wakeup`
+bench, sequencer as its RTL in d_cosim, extracted core).
+
+![Core layout](core_layout.png)
+
+The drawn core (`make layout-png`).
+
+## Late supplies
+
+@R8@
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| core (cells, mirrors, clamp, lead resistors, state capacitors) | 0.0675 mm2 (67,505 um2) | drawn, `core.area_um2` of `signoff run signoff/core.toml` |
+| sequencer, placed and routed | 0.0095 mm2 die (1279 um2 of cells) | `make flow` |
+| bias, level shifter, VCM generator, output follower, shifters | about 0.032 mm2 | estimate: three times their device area of 10,600 um2, the ratio of the drawn core's transistor rows |
+| whole macro | about 0.12 mm2 | estimate: the parts above plus 10 % for the guard rings and routing between them |
+
+## Model
+
+The Verilog-A model (`model/calroot.va`, compiled by OpenVAF) follows the
+state equations C dV1/dt = a g (U - V2) and C dV2/dt = b g (V1 - V2), with
+g = sqrt(I0 beta). Each geometric-mean path is sqrt(I0 Ix) with
+Ix = beta (Vx - VT)^2 (1 + theta (Vx - VT))^2, zero below VT, followed by one
+pole. The state capacitors sit behind their lead resistors, with the node's
+own capacitance beside them. The level shifter and the output follower are a
+quadratic transfer with a pole and clip limits on both sides. The model bench
+(`model` in `signoff/calroot.toml`) takes every parameter from block sweeps at
+the run's corner and compares the model's -3 dB frequency with the
+transistors'.
+
+| parameter | tt | slow | fast | from |
+|---|---|---|---|---|
+@PARAMS@
+
+The theta term is the cells' measured curvature, which the pure square law
+lacks. Without it the model would miss most of the transistors' THD, because
+the input cell's curvature is only partly cancelled by the feedback cell at
+20 kHz.
