@@ -8,6 +8,9 @@ domain: each state is a voltage on a grounded 10 pF capacitor, fed by sums of
 geometric-mean currents sqrt(I0 Ix) that are linear in the gate voltages of
 MOS square-law expanders.
 
+The datasheet for integrators, with pins, wake-up timing, integration rules,
+every row's figure and the main curves, is `doc/datasheet.md`.
+
 ## How it works
 
 ```
@@ -81,7 +84,10 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 | I0 10 us after EN | 0.5 uA | 3.92, 3.03, 5.67 uA | `startup` |
 | dynamic range, stretch | 60 dB | 56.5, 57.9, 54.7 dB, missed | `noise` |
 | Q of the extracted core alone (`core.toml`) | 0.64 to 0.78 | 0.716, 0.699, 0.740 | `core_ac` |
-| model rows, sequencer bench and flow | | not built yet | |
+| model's -3 dB frequency against the transistors | 5 % | 2.0, 1.4, 2.9 % | `model` |
+| model's THD, stretch | -50 dB | -49.1, -44.4, -56.3 dB, missed at tt and slow | `model` |
+| sequencer testbench and reset test, failed checks | 0 | 0 | `seq_bench` |
+| sequencer routed, worst setup and hold slack of slow and fast, 5 % derate | 0 ns | 5.14 ns and 0.13 ns, 0 violations | `seq_flow` |
 
 The offset figures are from 30 samples a corner with the core extracted,
 before the trim ladder took its final step size (the mid-code resistor, and
@@ -110,7 +116,10 @@ row holds there (`runs/crossings.md`). The tightest are Q at 0.777 with fast
 transistors at 3.0 V and 125 C (code 12) and the recovery from a low overload
 at 9.8 us in the same case. `make headroom` lists vds - vdsat of every core
 device at the slow corner around VCM (`runs/headroom.md`), and `make
-offset-groups` the offset sigma of each device group (`runs/offset_groups.md`).
+offset-groups` the offset sigma of each device group on the schematics (its
+first-cut table is in `doc/attempts/offset.md`; it has not been rerun on the
+final sizes). `make thd-sweep` runs THD against amplitude and frequency on the
+Verilog-A model with transistor points beside it (`runs/thd_sweep.md`).
 
 ## Layout
 
@@ -135,7 +144,9 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 ## Using it
 
 The PDK is read from `$PDK_ROOT` (`/opt/pdk`), and the tools (ngspice, xschem,
-Yosys, Icarus Verilog and `signoff`) are those of the machine image.
+Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and `signoff`)
+are those of the machine image.
 
 | command | does |
 |---|---|
@@ -143,7 +154,11 @@ Yosys, Icarus Verilog and `signoff`) are those of the machine image.
 | `make check` | the tests of the measurement code |
 | `make layout` | draws the core (`build/layout/core.gds`) and writes its LVS netlist; `make layout-png` redraws `doc/core_layout.png` |
 | `make op-guess` | the small-signal benches' operating-point guess, a power-up transient at the slow corner on the extracted core; `make` runs it after any circuit or layout change |
-| `make crossings`, `make headroom`, `make offset-groups` | the runs outside CI, rewriting their tables in `runs/` |
+| `make crossings`, `make headroom`, `make offset-groups`, `make thd-sweep` | the runs outside CI, rewriting their tables in `runs/` |
+| `make model` | compiles the Verilog-A model `model/calroot.va` with OpenVAF; the `model` bench (`model/bench.py`) fits it at a corner |
+| `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through OpenROAD-flow-scripts (`flow/seq_flow.py`), printing the worst slack of slow and fast and the route violations |
+| `make plots` | the datasheet's plots in `doc/` from fresh runs (needs matplotlib, outside CI) |
 | `make test` | builds everything, runs the tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
 Leaf cells are xschem schematics in `xschem/`; `spice/core.spice` and
@@ -162,11 +177,15 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 | one `offset` sample (operating point with gmin stepping) | about 6 s of CPU; 90 samples at three corners took 9.9 CPU-minutes |
 | one `trim` sample at typical (the mid code, the two neighbours of the predicted code and the chosen code, each set by alterparam and reset) | 6.6 s of CPU alone (37 s for the earlier deck that swept all 16 codes twice); 17 s at the fast corner |
 | one `supply` run (4 us of the kit-cell sequencer with VDD off, then 62 us of signal) | 11.5 min of CPU |
-| one `powerdown` run (kit cells, 10 us) | about 17 min of CPU |
+| one `powerdown` run (kit cells, 10 us) | about 17 min of CPU alone; 25 CPU-minutes and 28 min of wall time with eight other runs on the machine |
 | one `thd` run, sequencer as its RTL in d_cosim | about 4 min of CPU |
 | one `overload` run (78 us, sequencer in d_cosim) | about 2 min of CPU |
 | one `wakeup` run at typical, sequencer as its RTL in d_cosim | 52 s |
-| `make all` (netlists, sequencer, layout, operating-point guess) | about 1 min, most of it the guess's power-up transient |
+| one `model` run (block sweeps of the signal path, core, LSHIFT and OUTBUF, the fit and the model's AC and transient) | about 50 s of CPU a corner |
+| `seq_bench` (testbench and reset test in Icarus) | about 1 s |
+| `seq_flow` (OpenROAD-flow-scripts on one core, then two timing sessions) | about 1 min of wall and CPU time |
+| `make thd-sweep` (model sweeps, three transistor `thd` points at tt) | about 15 min on three cores; `signoff sim` also runs the other THD rows' conditions at each point |
+| `make all` (netlists, sequencer, layout, model, operating-point guess) | about 1 min, most of it the guess's power-up transient |
 | `make crossings` (outside CI) | 27 min on eight cores, 167 CPU-minutes |
 | whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 21 min 16 s real and 83.7 CPU-minutes user on eight cores (`time .ci/run` with an empty HOME); its `spec` check took 1199 s |
 

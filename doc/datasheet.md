@@ -75,6 +75,17 @@ clamp opens two edges later, and READY rises 90 edges (9 us) after that, as in
 a wake-up with a late bias. The ADC should treat READY low as "do not
 convert".
 
+The sequencer's testbench (`seq_bench`) checks every output against a
+reference model of this table and against exact edge counts: the normal
+wake-up, EN dropping and glitching for one clock and less, BGOOD late,
+dropping and glitching, and the clock running or stopped in power-down and
+while enabled. A reset test with every flop starting unknown shows that no
+output is ever unknown once EN is low. The sequencer is placed and routed by the kit's OpenROAD flow
+from its own synthesis, as 64 cells after synthesis (14 flip-flops) and 75 once the
+clock tree and port buffers are in, fill aside, on a 0.0095 mm2 die with no
+route violation. The transistor benches simulate the project's Yosys netlist
+of the same RTL (58 cells, one clock buffer and no tree).
+
 ## Integration
 
 - EN must be low while VDDD ramps. The macro has no power-on reset of its own,
@@ -126,15 +137,15 @@ the run column names another.
 | wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
 | wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
 | wakeup_ready_error, VOUT error when READY rises | 1 % | 0.0003, 0.0023, 0.0003 % | IP, core extracted | `wakeup` |
-| model_agreement, model against transistors, -3 dB frequency | 5 % | @AGREE@ | model and IP, core extracted | `model` |
-| thd_model, stretch, 300 mVpp at 20 kHz | -50 dB | @THDMODEL@ | model | `model` |
+| model_agreement, model against transistors, -3 dB frequency | 5 % | 2.0, 1.4, 2.9 % | model and IP, core extracted | `model` |
+| thd_model, stretch, 300 mVpp at 20 kHz | -50 dB | -49.1, -44.4, -56.3 dB, missed at tt and slow | model | `model` |
 | dynamic_range, stretch, typical | 60 dB | 56.5 dB, missed | IP, core extracted | `noise` |
 | stability, least damping ratio of the IP's poles | 0.4 | 0.530, 0.533, 0.526 | IP, core extracted | `stability` |
 | startup, I0 10 us after EN | 0.5 uA | 3.92, 3.03, 5.67 uA | IP, core extracted | `startup` |
 | sequencer_bench, failed checks | 0 | 0 of 163 | RTL in Icarus | `seq_bench` |
-| sequencer_setup, worst of slow and fast, 5 % derate | 0 ns | @SETUP@ | routed sequencer | `seq_flow` |
-| sequencer_hold, worst of slow and fast, 5 % derate | 0 ns | @HOLD@ | routed sequencer | `seq_flow` |
-| sequencer_route, route and antenna violations | 0 | @ROUTE@ | routed sequencer | `seq_flow` |
+| sequencer_setup, worst of slow and fast, 5 % derate | 0 ns | 5.14 ns (EN's paths under their 10 ns bound; clocked paths 47 ns) | routed sequencer | `seq_flow` |
+| sequencer_hold, worst of slow and fast, 5 % derate | 0 ns | 0.13 ns (fast corner) | routed sequencer | `seq_flow` |
+| sequencer_route, route and antenna violations | 0 | 0 | routed sequencer | `seq_flow` |
 | core_q, Q of the extracted core on the IP's bias | 0.64 to 0.78 | 0.716, 0.699, 0.740 | core, extracted | `core_ac` (`signoff/core.toml`) |
 | gm_overdrive, I0 over g of a cell | 0.2 to 0.5 V | 0.31, 0.26, 0.42 V | IP, core extracted | `gm` |
 | powerdown_after_run, after EN high then low | 2 uA | @PDRUN@ | IP, core extracted | `powerdown` |
@@ -153,7 +164,7 @@ the run column names another.
 
 Two stretch rows are missed and gate nothing. The dynamic range is 56.5 dB
 against 60 dB, set by the output noise at typical, and the model's THD at the
-slow corner is @THDSLOW@ against -50 dB. No further attempt has been made on
+slow corner is -44.4 dB (and -49.1 dB at typical) against -50 dB. No further attempt has been made on
 either.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
@@ -167,7 +178,11 @@ there is Q at 0.777 with fast transistors at 3.0 V and 125 C (code 12).
 
 Magnitude response of the IP with the extracted core at the three corners,
 each at the trim code that corner takes at 27 C (`make plots`, `ac` bench
-with `--at code=N`).
+with `--at code=N`). Above the cut-off the response falls more slowly than an
+ideal second-order filter, because the lead resistors' zero (near 1 MHz)
+cancels the cell and mirror poles there. The attenuation at 1 MHz is 23.2,
+19.2 and 27.6 dB (typical, slow, fast), and at 2 MHz 31.0, 23.8 and 39.3 dB,
+so the ADC's sampling rate should leave its alias band above a few MHz.
 
 ![THD against amplitude](thd.png)
 
@@ -218,7 +233,19 @@ transistors'.
 
 | parameter | tt | slow | fast | from |
 |---|---|---|---|---|
-@PARAMS@
+| I0 (uA) | 3.92 | 3.03 | 5.67 | bias output at the mid code, in the core's block sweep |
+| beta (uA/V2) | 34.0 | 36.3 | 28.2 | I0 over the square of the cells' overdrive |
+| VT (V) | 0.539 | 0.639 | 0.395 | cut-off of the input path in the core's DC sweep |
+| theta (1/V) | 0.170 | 0.251 | 0.085 | curvature of the same sweep |
+| a (U path) | 0.698 | 0.695 | 0.700 | slope of the V1 current against U, over g |
+| b (V1 path) | 1.393 | 1.387 | 1.398 | slope of the V2 current against V1, over g |
+| path poles, U / V2 to V1 / V1 to V2 (MHz) | 1.22 / 1.08 / 0.92 | 1.20 / 1.02 / 0.89 | 1.24 / 1.12 / 0.94 | excess phase of each path up to 400 kHz |
+| state capacitor (pF) | 10.05 | 11.04 | 9.05 | V1's admittance, 50 kHz to 3 MHz |
+| lead resistor (kOhm) | 15.40 | 16.77 | 14.17 | the same |
+| node 1 own capacitance (pF) | 0.45 | 0.44 | 0.46 | the same |
+| node 2 own capacitance (pF) | 0.89 | 0.80 | 0.98 | V2's admittance, 20 to 300 kHz, less cell 2's own path |
+| LSHIFT gain, quadratic term (1/V) | 1.00007, 2.6e-4 | 1.00006, 2.6e-4 | 1.00016, 3.4e-4 | LSHIFT's DC sweep, +/-150 mV around VCM |
+| OUTBUF gain, quadratic term (1/V) | 0.99940, 1.9e-5 | 0.99946, -4.2e-5 | 0.99923, 9.2e-5 | OUTBUF's DC sweep with 2 pF |
 
 The theta term is the cells' measured curvature, which the pure square law
 lacks. Without it the model would miss most of the transistors' THD, because
