@@ -14,7 +14,7 @@ COSIM := build/seq/sequencer_cosim
 GUESS := build/op_guess/op_guess.inc
 MODEL := build/model/calroot.osdi
 
-.PHONY: all netlists seq seq-bench flow plots layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
+.PHONY: all netlists seq seq-bench flow plots r8 layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
 all: netlists seq layout $(MODEL) $(GUESS)
 
@@ -96,6 +96,11 @@ flow:
 # the datasheet's plots from fresh runs and runs/thd_sweep.csv (matplotlib, outside CI)
 plots: all
 	$(PYTHON) doc/plots.py
+
+# late supplies (design review R8): VDD after EN, and VDDD late with EN low, on the
+# kit-cell sequencer at tt and slow, about two CPU-hours a run; rewrites runs/r8.md
+r8: all
+	$(PYTHON) runs/r8.py --record runs/r8.md
 
 # the main job: the ac bench at typical
 sim: all

@@ -119,20 +119,28 @@ def limit_text(low, high, unit):
     return ""
 
 
-def simulate(bench, corner, delay):
-    """One signoff sim run; its CPU time counts signoff and ngspice together."""
+def simulate(bench, corner, delay, reuse=False):
+    """One signoff sim run; its CPU time counts signoff and ngspice together.
+
+    With reuse, a finished run already in build/r8 is read again instead, and its
+    exit status and CPU time are taken from the time it ran (or left unknown).
+    """
     out = OUT / f"{bench}_{corner}"
     log = OUT / f"{bench}_{corner}.log"
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(out)]
     if bench == "late_vdd":
         command += ["--at", f"delay={delay}"]
-    with log.open("w") as handle:
-        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    if reuse and log.is_file() and list((out / "spec" / bench).rglob("run.log")):
+        exit_code, cpu_s = None, None
+    else:
+        with log.open("w") as handle:
+            process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        exit_code = os.waitstatus_to_exitcode(status)
+        cpu_s = usage.ru_utime + usage.ru_stime
     result = {"bench": bench, "corner": corner, "command": " ".join(command),
-              "exit": process.returncode, "cpu_s": usage.ru_utime + usage.ru_stime,
+              "exit": exit_code, "cpu_s": cpu_s,
               "summary": log.read_text().strip(), "notes": [], "figures": {}, "view": None}
 
     runs = list((out / "spec" / bench).rglob("run.log"))
@@ -154,7 +162,8 @@ def simulate(bench, corner, delay):
 
 def rows_of(result):
     """Table rows of one run, with a run that failed as a whole judged FAIL."""
-    voided = result["exit"] != 0 or result["view"] is None or any(
+    missing = any(figure[0] not in result["figures"] for figure in FIGURES[result["bench"]])
+    voided = result["exit"] not in (0, None) or (result["exit"] is None and missing) or result["view"] is None or any(
         "Error" in note for note in result["notes"]) or any(
         note.startswith("unreadable") for note in result["notes"])
     rows = []
@@ -166,6 +175,10 @@ def rows_of(result):
         shown = "none" if value is None else f"{value:.4g}"
         rows.append((name, meaning, shown, limit_text(low, high, unit), verdict))
     return rows
+
+
+def cpu_text(seconds):
+    return "not measured" if seconds is None else f"{seconds / 60:.1f} min"
 
 
 def record(results, delay, command):
@@ -183,12 +196,15 @@ def record(results, delay, command):
               "| bench | corner | sequencer | CPU time | signoff sim |",
               "|---|---|---|---|---|"]
     for result in results:
-        status = "exit 0" if result["exit"] == 0 else f"exit {result['exit']}"
+        if result["exit"] is None:
+            status = "read again from an earlier run"
+        else:
+            status = "exit 0" if result["exit"] == 0 else f"exit {result['exit']}"
         first = result["summary"].splitlines()[0] if result["summary"] else "no output"
         if "Error" in first:
             status += ", " + first.replace("|", "/")
         lines.append(f"| `{result['bench']}` | {result['corner']} ({CORNERS[result['corner']]}) | "
-                     f"{result['view'] or 'unknown'} | {result['cpu_s'] / 60:.1f} min | {status} |")
+                     f"{result['view'] or 'unknown'} | {cpu_text(result['cpu_s'])} | {status} |")
 
     failures = []
     for result in results:
@@ -217,6 +233,7 @@ def main():
                         help="run only these corners (default tt and slow)")
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=[1, 2])
     parser.add_argument("--record", type=Path)
+    parser.add_argument("--reuse", action="store_true", help="read finished runs in build/r8 again")
     args = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
@@ -225,9 +242,9 @@ def main():
     lock = threading.Lock()
 
     def run(job):
-        result = simulate(*job, args.delay)
+        result = simulate(*job, args.delay, args.reuse)
         with lock:
-            print(f"{job[0]} {job[1]}: exit {result['exit']}, {result['cpu_s'] / 60:.1f} CPU-min, "
+            print(f"{job[0]} {job[1]}: exit {result['exit']}, {cpu_text(result['cpu_s'])} of CPU, "
                   f"{len(result['figures'])} figures", flush=True)
         return result
 

@@ -77,7 +77,7 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 | THD, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | `thd` |
 | output noise, 1 kHz to 1 MHz | 250 uVrms | 159, 135, 196 uVrms | `noise` |
 | active supply current after READY, signal running | 700 uA | 298.9 uA at tt (VDD 294.0, VDDD 4.9) | `supply` |
-| power-down current, fast, 125 C | 2 uA | 1.83 uA (VDD 0.32, VDDD 1.51), schematic core | `powerdown` |
+| power-down current, fast, 125 C | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | `powerdown` |
 | output settled after EN | 20 us | 8.74, 8.66, 8.78 us | `wakeup` |
 | READY after EN | 20 us | 17.26 us at every corner | `wakeup` |
 | least damping ratio of the whole IP | 0.4 | 0.530, 0.533, 0.526 | `stability` |
@@ -91,8 +91,10 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 
 The offset figures are from 30 samples a corner with the core extracted,
 before the trim ladder took its final step size (the mid-code resistor, and
-so the operating point, is the same). The power-down figure is from a run on
-the schematic core before it was drawn; the drawn core adds no device.
+so the operating point, is the same). The power-down current leaves only 13 nA
+of margin. Nearly all of it is leakage of the sequencer's kit cells on VDDD
+(1.55 uA at 1.32 V and 125 C), which rose by 38 nA when the sequencer learned
+to send the count back to N1 on a BGOOD drop.
 
 The design's own rows, all met:
 
@@ -107,7 +109,7 @@ The design's own rows, all met:
 | `lshift_phase_margin`, LSHIFT through its replica | 45 deg | 57.0, 57.7, 55.6 deg | `lshift_loop` |
 | `overload_recovery_low` and `_high`, after 15 us at VCM -/+ 600 mV | 10 us | 7.3 to 9.7 us (slow worst) | `overload` |
 | `overload_clip_low` and `_high`, VOUT step over VIN step | 0.25 | 0.49 to 1.00 | `overload` |
-| `powerdown_after_run` | 2 uA | 1.83 uA | `powerdown` |
+| `powerdown_after_run` | 2 uA | 1.99 uA | `powerdown` |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
 3.0 V, slow at 3.6 V and 125 C, and passives against transistors) are run

@@ -133,7 +133,7 @@ the run column names another.
 | thd, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | IP, core extracted | `thd` |
 | noise, 1 kHz to 1 MHz, .noise | 250 uVrms | 159, 135, 196 uVrms | IP, core extracted | `noise` |
 | supply_active, VDD and VDDD, signal running | 700 uA | @SUPPLY@ at tt | IP, core extracted | `supply` |
-| supply_powerdown, fast, 125 C, clock running | 2 uA | @POWERDOWN@ | IP, core extracted | `powerdown` |
+| supply_powerdown, fast, 125 C, clock running | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | IP, core extracted | `powerdown` |
 | wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
 | wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
 | wakeup_ready_error, VOUT error when READY rises | 1 % | 0.0003, 0.0023, 0.0003 % | IP, core extracted | `wakeup` |
@@ -148,7 +148,7 @@ the run column names another.
 | sequencer_route, route and antenna violations | 0 | 0 | routed sequencer | `seq_flow` |
 | core_q, Q of the extracted core on the IP's bias | 0.64 to 0.78 | 0.716, 0.699, 0.740 | core, extracted | `core_ac` (`signoff/core.toml`) |
 | gm_overdrive, I0 over g of a cell | 0.2 to 0.5 V | 0.31, 0.26, 0.42 V | IP, core extracted | `gm` |
-| powerdown_after_run, after EN high then low | 2 uA | @PDRUN@ | IP, core extracted | `powerdown` |
+| powerdown_after_run, after EN high then low | 2 uA | 1.99 uA | IP, core extracted | `powerdown` |
 | thd_headroom, slow, 125 C, 3.0 V, code 5 | -40 dB | -56.7 dB | IP, core extracted | `thd` |
 | thd_fast_low_supply, fast, 125 C, 3.0 V, code 12 | -40 dB | -48.4 dB | IP, core extracted | `thd` |
 | eloop_damping, each cell's E loop | 0.4 | 0.70, 0.72, 0.68 | IP, core extracted | `eloop` |
