@@ -80,10 +80,10 @@ reference model of this table and against exact edge counts: the normal
 wake-up, EN dropping and glitching for one clock and less, BGOOD late,
 dropping and glitching, and the clock running or stopped in power-down and
 while enabled. A reset test with every flop starting unknown shows that no
-output is ever unknown once EN is low. The sequencer is placed and routed by the kit's OpenROAD flow
-from its own synthesis, as 64 cells after synthesis (14 flip-flops) and 75 once the
-clock tree and port buffers are in, fill aside, on a 0.0095 mm2 die with no
-route violation. The transistor benches simulate the project's Yosys netlist
+output is ever unknown once EN is low. The sequencer is placed and routed by
+the kit's OpenROAD flow from its own synthesis, as 64 cells after synthesis
+(14 flip-flops) and 75 once the clock tree and port buffers are in, fill
+aside, on a 0.0095 mm2 die with no route violation. The transistor benches simulate the project's Yosys netlist
 of the same RTL (58 cells, one clock buffer and no tree).
 
 ## Integration
@@ -98,8 +98,8 @@ of the same RTL (58 cells, one clock buffer and no tree).
 - Drive VIN around VCM. The sense amplifier should take its output common
   mode from the VCM pin, because VCM tracks the level shifter's operating
   point over process and temperature (about 280 mV from the fast to the slow
-  corner). VCM can source or sink only a small current and should see no more
-  than a few pF.
+  corner). The benches load VCM with 1 pF and draw no DC current from it; a
+  heavier load has not been simulated.
 - Pick the trim code at test, at 27 C and 3.3 V: measure the cut-off at the
   mid code (1000b), then choose the code that brings it nearest 200 kHz. The
   resistor is 16 + 6 code half units, so the cut-off goes roughly as
@@ -109,8 +109,8 @@ of the same RTL (58 cells, one clock buffer and no tree).
 - An input outside the range clips: VOUT follows VIN monotonically to the
   clip level on either side, and comes back within 3 mV of its earlier value
   within 10 us of the input returning after 15 us at VCM +/- 600 mV.
-- Keep clocks and digital wires away from the core's state capacitors; the
-  hard macro already routes none over them.
+- The drawn core carries no digital wire over its state capacitors, and the
+  SoC's clocks and digital routing should stay off the macro as well.
 
 ## Results
 
@@ -215,7 +215,7 @@ The drawn core (`make layout-png`).
 |---|---|---|
 | core (cells, mirrors, clamp, lead resistors, state capacitors) | 0.0675 mm2 (67,505 um2) | drawn, `core.area_um2` of `signoff run signoff/core.toml` |
 | sequencer, placed and routed | 0.0095 mm2 die (1279 um2 of cells) | `make flow` |
-| bias, level shifter, VCM generator, output follower, shifters | about 0.032 mm2 | estimate: three times their device area of 10,600 um2, the ratio of the drawn core's transistor rows |
+| bias, level shifter, VCM generator, output follower, shifters | about 0.030 mm2 | estimate: 2.8 times their device area of 10,600 um2, the ratio of the drawn core's area to its device area (24,400 um2 with the capacitors) |
 | whole macro | about 0.12 mm2 | estimate: the parts above plus 10 % for the guard rings and routing between them |
 
 ## Model
