@@ -85,8 +85,12 @@ second one, and the D cases from a review of the first cut at its corners.
      - medium
      - BGOOD gates the clamp release and READY; the PD and CLAMP shifters
        rest asserted without VDDD.
-     - Block deck ``hvshift_rest``. Pending (model and flow): whole-IP runs with
-       VDD ramped after EN and with VDDD ramped late.
+     - Block deck ``hvshift_rest``; ``make r8`` (``runs/r8.md``), whole-IP
+       transients on the kit-cell sequencer. With VDDD late and EN low, PD and
+       CLAMP rest asserted and READY rises over a settled output at typical,
+       but READY touches 15 % of VDDD before that (open). The run with VDD
+       20 us after EN passed signoff's 150-minute limit and gave no figure
+       (open). Neither has run at the slow corner.
    * - R9
      - Slow corner: the clamp released at 6 us with no margin and U short by
        0.3 V.

@@ -196,13 +196,15 @@ def record(results, delay, command):
               "| bench | corner | sequencer | CPU time | signoff sim |",
               "|---|---|---|---|---|"]
     for result in results:
+        first = result["summary"].splitlines()[0] if result["summary"] else "no output"
+        if len(first) > 100:
+            first = first[:100] + " ..."
         if result["exit"] is None:
-            status = "read again from an earlier run"
+            status = "read again from an earlier run: " + first.replace("|", "/")
         else:
             status = "exit 0" if result["exit"] == 0 else f"exit {result['exit']}"
-        first = result["summary"].splitlines()[0] if result["summary"] else "no output"
-        if "Error" in first:
-            status += ", " + first.replace("|", "/")
+            if "Error" in first:
+                status += ", " + first.replace("|", "/")
         lines.append(f"| `{result['bench']}` | {result['corner']} ({CORNERS[result['corner']]}) | "
                      f"{result['view'] or 'unknown'} | {cpu_text(result['cpu_s'])} | {status} |")
 

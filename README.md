@@ -160,6 +160,7 @@ are those of the machine image.
 | `make model` | compiles the Verilog-A model `model/calroot.va` with OpenVAF; the `model` bench (`model/bench.py`) fits it at a corner |
 | `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | the sequencer through OpenROAD-flow-scripts (`flow/seq_flow.py`), printing the worst slack of slow and fast and the route violations |
+| `make r8` | the late-supply wake-ups on the kit-cell sequencer at tt and slow (`runs/r8.md`), about two CPU-hours a run; at tt the late-VDDD run finished and the late-VDD run passed signoff's 150-minute limit (both open in `signoff/pending`) |
 | `make plots` | the datasheet's plots in `doc/` from fresh runs (needs matplotlib, outside CI) |
 | `make test` | builds everything, runs the tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 

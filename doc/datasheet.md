@@ -132,7 +132,7 @@ the run column names another.
 | offset, mean and 3 sigma of 30 samples | +/- 15 mV | 12.1, 12.1, 12.8 mV | IP, core extracted | `offset` |
 | thd, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | IP, core extracted | `thd` |
 | noise, 1 kHz to 1 MHz, .noise | 250 uVrms | 159, 135, 196 uVrms | IP, core extracted | `noise` |
-| supply_active, VDD and VDDD, signal running | 700 uA | @SUPPLY@ at tt | IP, core extracted | `supply` |
+| supply_active, VDD and VDDD, signal running | 700 uA | 298.9 uA at tt | IP, core extracted | `supply` |
 | supply_powerdown, fast, 125 C, clock running | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | IP, core extracted | `powerdown` |
 | wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
 | wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
@@ -207,7 +207,24 @@ The drawn core (`make layout-png`).
 
 ## Late supplies
 
-@R8@
+Two whole-IP transients check the supply orders of the integration rules,
+with the sequencer as the Yosys netlist on kit cells (the RTL in d_cosim stops
+with a time reversal in its Icarus link when VDD ramps after EN). `make r8`
+runs them and writes `runs/r8.md`; the figures here are from that record, at
+typical only, on the extracted core.
+
+| case | result at typical |
+|---|---|
+| VDD up from 1 us, VDDD ramped from 8 to 9 us with EN low, EN at 10 us | PD and CLAMP rest at VDD (asserted) while VDDD is absent and through its ramp, with 1.2 nA from VDD. READY rises 17.25 us after EN with VOUT within 0.0003 % of full scale of its final value, and VOUT settles 8.73 us after EN. |
+| VDDD up, EN high, VDD ramped 20 us after EN | no figure: the run (about 42 us of kit-cell logic) was still going after signoff's 150-minute limit |
+
+In the late-VDDD run READY reached 184 mV (15 % of VDDD) at some time before
+the output settled, against the 10 % that the record allows. READY is low
+(ready_q and EN both low) from EN low onwards, so the most likely moment is
+VDDD's own ramp, when the output gate is not yet powered, but the run kept no
+waveform to show when. It stays below the usual 30 % input threshold of CMOS logic. Both late-supply
+cases stand open in `signoff/pending`, and neither has been run at the slow
+corner.
 
 ## Area
 
