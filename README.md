@@ -76,7 +76,7 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 | output offset, mean and 3 sigma, 30 samples | 15 mV | 12.1, 12.1, 12.8 mV (sigma 3.9 to 4.0 mV) | `offset` |
 | THD, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | `thd` |
 | output noise, 1 kHz to 1 MHz | 250 uVrms | 159, 135, 196 uVrms | `noise` |
-| active supply current after READY, signal running | 700 uA | 298.9 uA at tt (VDD 294.0, VDDD 4.9) | `supply` |
+| active supply current after READY, signal running | 700 uA | 299.0 uA at tt (VDD 294.0, VDDD 5.0) | `supply` |
 | power-down current, fast, 125 C | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | `powerdown` |
 | output settled after EN | 20 us | 8.74, 8.66, 8.78 us | `wakeup` |
 | READY after EN | 20 us | 17.26 us at every corner | `wakeup` |

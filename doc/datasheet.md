@@ -132,7 +132,7 @@ the run column names another.
 | offset, mean and 3 sigma of 30 samples | +/- 15 mV | 12.1, 12.1, 12.8 mV | IP, core extracted | `offset` |
 | thd, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | IP, core extracted | `thd` |
 | noise, 1 kHz to 1 MHz, .noise | 250 uVrms | 159, 135, 196 uVrms | IP, core extracted | `noise` |
-| supply_active, VDD and VDDD, signal running | 700 uA | 298.9 uA at tt | IP, core extracted | `supply` |
+| supply_active, VDD and VDDD, signal running | 700 uA | 299.0 uA at tt | IP, core extracted | `supply` |
 | supply_powerdown, fast, 125 C, clock running | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | IP, core extracted | `powerdown` |
 | wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
 | wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
