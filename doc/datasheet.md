@@ -92,9 +92,12 @@ of the same RTL (58 cells, one clock buffer and no tree).
   and the SoC's register reset holding EN low is what clears the sequencer.
   With VDDD absent, the PD and CLAMP level shifters rest in the power-down
   state, so the analog part draws no bias current.
-- VDD may come up after EN has risen. The count then holds at 80 until the
-  bias reports BGOOD, and READY follows 90 clocks after that (see the late
-  supply runs below).
+- VDD must be up before EN rises. If VDD comes later, the count is already
+  parked at 80 when BGOOD rises, the clamp opens before the level shifter has
+  charged U, and READY follows 90 clocks later over an output that has not
+  settled (a late-VDD run with the sequencer RTL in d_cosim, kept on a side
+  branch and not yet merged, gave 4.55 % of full scale at typical and 41.9 %
+  at slow when READY rose). This case is open.
 - Drive VIN around VCM. The sense amplifier should take its output common
   mode from the VCM pin, because VCM tracks the level shifter's operating
   point over process and temperature (about 280 mV from the fast to the slow
