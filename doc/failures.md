@@ -400,3 +400,19 @@ cancels that only at low frequency.
 Fix: each cell carries a curvature term theta, fitted with VT from the same
 sweep. The model now gives -49.1, -44.4 and -56.3 dB at the three corners
 against -48.2, -43.6 and -53.8 dB on the transistors.
+
+## READY over an unsettled output when VDD is late (open)
+
+With VDDD up and VDD ramped 20 us after EN, the count has already reached N1
+and waits there for BGOOD. BGOOD rises about 1.1 us after VDD, and the clamp
+opens 0.2 us later, before LSHIFT has charged U and the state capacitors. READY
+then follows the fixed 90 clocks, while VOUT needs 10.8 us (typical) and
+14.2 us (slow) after the release to settle. When READY rose, VOUT was 4.55 %
+of full scale off at typical and 41.9 % at slow, against 1 %. These figures
+come from late-VDD runs with the sequencer RTL in d_cosim, which are on a side
+branch and not yet merged. The kit-cell run of the same case passed signoff's
+150-minute limit.
+
+Fix, not built yet: keep the clamp closed for a settling interval after BGOOD
+rises whenever the count is already at N1. The other way is to make VDD before
+EN an integration rule, which the datasheet now states.
