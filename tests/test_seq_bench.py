@@ -24,27 +24,27 @@ def logs():
     }
 
 
-def test_two_failed_checks_read_as_two():
-    assert seq_bench.read_log(logs()["sequencer_tb"], "sequencer_tb") == 2
+def test_five_failed_checks_read_as_five():
+    assert seq_bench.read_log(logs()["sequencer_tb"], "sequencer_tb") == 5
     assert seq_bench.read_log(logs()["sequencer_reset_tb"], "sequencer_reset_tb") == 0
-    assert seq_bench.total_failures(logs()) == 2
+    assert seq_bench.total_failures(logs()) == 5
 
 
 def test_a_missing_summary_fails():
-    text = logs()["sequencer_tb"].replace("summary sequencer_tb checks=12 failures=2\n", "")
+    text = logs()["sequencer_tb"].replace("summary sequencer_tb checks=12 failures=5\n", "")
     with pytest.raises(seq_bench.BenchError, match="no summary"):
         seq_bench.read_log(text, "sequencer_tb")
 
 
 def test_a_garbled_line_fails():
-    text = logs()["sequencer_tb"].replace("check pass wake.pd: 0@en", "check pass wake.pd 0@en")
-    with pytest.raises(seq_bench.BenchError, match="line 5 not understood"):
+    text = logs()["sequencer_tb"].replace("check pass wake.ready: 1@130", "check pass wake.ready 1@130")
+    with pytest.raises(seq_bench.BenchError, match="line 8 not understood"):
         seq_bench.read_log(text, "sequencer_tb")
 
 
 def test_a_summary_that_disagrees_with_its_checks_fails():
-    text = logs()["sequencer_tb"].replace("failures=2", "failures=1")
-    with pytest.raises(seq_bench.BenchError, match="summary gives 12 checks and 1 failures"):
+    text = logs()["sequencer_tb"].replace("failures=5", "failures=4")
+    with pytest.raises(seq_bench.BenchError, match="summary gives 12 checks and 4 failures"):
         seq_bench.read_log(text, "sequencer_tb")
 
 

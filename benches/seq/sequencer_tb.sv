@@ -4,43 +4,43 @@
 
 module sequencer_tb;
 
-  localparam int N1 = 80;
-  localparam int N2 = 170;
-  localparam int SETTLE = N2 - N1;
+  localparam int N1 = 64;
+  localparam int N2 = 127;
   localparam realtime PERIOD = 100ns;
   localparam realtime LIMIT = 4ms;
 
-  // Edges are counted from EN rising, and an output follows its cause by the two synchroniser
-  // flops and its own register, so CLAMP opens at edge N1 + 3 and READY rises at edge N2 + 3.
-  // A BGOOD change first sampled at edge k reaches the outputs at edge k + 2.
-  localparam int CLAMP_EDGE = N1 + 3;
+  // Edges are counted from the moment EN and BGOOD are both high (the release). An output
+  // follows its count by the two synchroniser flops and its own register, so CLAMP_N rises at
+  // edge N1 + 3 and READY at edge N2 + 3.
+  localparam int OPEN_EDGE = N1 + 3;
   localparam int READY_EDGE = N2 + 3;
-  localparam int BGOOD_LATENCY = 2;
+
+  // READY must follow EN within this time when BGOOD comes up to 5 us after EN
+  localparam realtime READY_LIMIT = 20us;
+  localparam realtime BGOOD_LATEST = 5us;
 
   logic clk = 1'b0;
   logic clock_on = 1'b0;
   logic en;
   logic bgood;
 
-  logic pd, clamp, ready;
-  logic pd_ref, clamp_ref, ready_ref;
+  logic clamp_n, ready;
+  logic clamp_n_ref, ready_ref;
 
   sequencer dut (
-    .clk   (clk),
-    .en    (en),
-    .bgood (bgood),
-    .pd    (pd),
-    .clamp (clamp),
-    .ready (ready)
+    .clk     (clk),
+    .en      (en),
+    .bgood   (bgood),
+    .clamp_n (clamp_n),
+    .ready   (ready)
   );
 
   sequencer_ref #(.N1(N1), .N2(N2)) model (
-    .clk   (clk),
-    .en    (en),
-    .bgood (bgood),
-    .pd    (pd_ref),
-    .clamp (clamp_ref),
-    .ready (ready_ref)
+    .clk     (clk),
+    .en      (en),
+    .bgood   (bgood),
+    .clamp_n (clamp_n_ref),
+    .ready   (ready_ref)
   );
 
   // clock, stopped at whichever level it has
@@ -49,44 +49,68 @@ module sequencer_tb;
     if (clock_on) clk = ~clk;
   end
 
-  // active edges since EN rose
+  // active edges since EN rose and since the release
+  int      en_edges = 0;
   int      edges = 0;
   realtime edge_time = -1.0;
   realtime en_time = -1.0;
+  realtime bgood_time = -1.0;
+  realtime release_time = -1.0;
+  bit      released = 0;
   event    active_edge;
 
   always @(negedge clk)
     if (en === 1'b1) begin
-      edges = edges + 1;
+      en_edges = en_edges + 1;
+      if (released) edges = edges + 1;
       edge_time = $realtime;
       -> active_edge;
     end
 
-  // EN changes only here, so that en_time is set before any output moves
+  // EN and BGOOD change only here, so that the times are set before any output moves
+  function automatic void follow_release();
+    if (en === 1'b1 && bgood === 1'b1) begin
+      if (!released) begin
+        released = 1;
+        edges = 0;
+        release_time = $realtime;
+      end
+    end else begin
+      released = 0;
+    end
+  endfunction
+
   task automatic drive_en(input logic value);
     en_time = $realtime;
-    if (value) edges = 0;
+    if (value) en_edges = 0;
     en = value;
+    follow_release();
   endtask
 
-  // output transitions, tagged "en" at an EN change, with the edge number at an active edge,
-  // and with the time anywhere else
-  string pd_log, clamp_log, ready_log;
+  task automatic drive_bgood(input logic value);
+    bgood_time = $realtime;
+    bgood = value;
+    follow_release();
+  endtask
+
+  // Output transitions are tagged "en" at an EN change, "bg" at a BGOOD change, with the edge
+  // number since the release at an active edge, and with the time anywhere else.
+  string clamp_log, ready_log;
 
   function automatic string tag();
     if ($realtime == en_time) return "en";
-    if ($realtime == edge_time && en === 1'b1) return $sformatf("%0d", edges);
+    if ($realtime == bgood_time) return "bg";
+    if ($realtime == edge_time && released) return $sformatf("%0d", edges);
     return $sformatf("t%0.2f", $realtime);
   endfunction
 
-  always @(pd) pd_log = {pd_log, " ", $sformatf("%b@%s", pd, tag())};
-  always @(clamp) clamp_log = {clamp_log, " ", $sformatf("%b@%s", clamp, tag())};
+  always @(clamp_n) clamp_log = {clamp_log, " ", $sformatf("%b@%s", clamp_n, tag())};
   always @(ready) ready_log = {ready_log, " ", $sformatf("%b@%s", ready, tag())};
 
   realtime clamp_opened;
   realtime ready_rose;
 
-  always @(negedge clamp) clamp_opened = $realtime;
+  always @(posedge clamp_n) clamp_opened = $realtime;
   always @(posedge ready) ready_rose = $realtime;
 
   // lockstep comparison with the model on a 1 ns grid, half-way between stimulus times
@@ -104,11 +128,11 @@ module sequencer_tb;
       if (comparing) begin
         samples = samples + 1;
         all_samples = all_samples + 1;
-        if ({pd, clamp, ready} !== {pd_ref, clamp_ref, ready_ref}) begin
+        if ({clamp_n, ready} !== {clamp_n_ref, ready_ref}) begin
           all_mismatches = all_mismatches + 1;
           if (mismatches == 0)
-            first_mismatch = $sformatf(", first at %0.1f ns: rtl %b%b%b model %b%b%b",
-                                       $realtime, pd, clamp, ready, pd_ref, clamp_ref, ready_ref);
+            first_mismatch = $sformatf(", first at %0.1f ns: rtl %b%b model %b%b", $realtime,
+                                       clamp_n, ready, clamp_n_ref, ready_ref);
           mismatches = mismatches + 1;
         end
       end
@@ -134,13 +158,17 @@ module sequencer_tb;
     check(name, got == expected, detail);
   endtask
 
-  // levels are read 10 ps on, after the continuous assignments have followed a change of EN
-  task automatic expect_levels(input string name, input logic pd_level, input logic clamp_level,
+  // levels are read 10 ps on, after the continuous assignments have followed a change
+  task automatic expect_levels(input string name, input logic clamp_n_level,
                                input logic ready_level);
     #10ps;
-    check(name, {pd, clamp, ready} === {pd_level, clamp_level, ready_level},
-          $sformatf("PD %b CLAMP %b READY %b, expected %b %b %b", pd, clamp, ready,
-                    pd_level, clamp_level, ready_level));
+    check(name, {clamp_n, ready} === {clamp_n_level, ready_level},
+          $sformatf("CLAMP_N %b READY %b, expected %b %b", clamp_n, ready, clamp_n_level,
+                    ready_level));
+  endtask
+
+  task automatic expect_delay(input string name, input realtime got, input realtime expected);
+    check(name, got == expected, $sformatf("%0.2f ns, expected %0.2f", got, expected));
   endtask
 
   // expected transitions, each " value@tag"
@@ -152,9 +180,17 @@ module sequencer_tb;
     return $sformatf(" %b@en", value);
   endfunction
 
-  // waits
+  function automatic string at_bg(input logic value);
+    return $sformatf(" %b@bg", value);
+  endfunction
+
+  // waits, by edges since the release or since EN rose
   task automatic wait_edge(input int number);
-    while (edges < number) @(active_edge);
+    while (!released || edges < number) @(active_edge);
+  endtask
+
+  task automatic wait_en_edge(input int number);
+    while (en_edges < number) @(active_edge);
   endtask
 
   // between an active edge and the next rising edge (CLK low), or in the high phase after it
@@ -168,6 +204,11 @@ module sequencer_tb;
     #(PERIOD * 3 / 4);
   endtask
 
+  task automatic low_phase_after_en(input int number);
+    wait_en_edge(number);
+    #(PERIOD / 4);
+  endtask
+
   task automatic clocks(input int count);
     #(PERIOD * count);
   endtask
@@ -175,13 +216,12 @@ module sequencer_tb;
   // scenarios
   task automatic start(input string name);
     drive_en(1'b0);
-    bgood = 1'b0;
+    drive_bgood(1'b0);
     clock_on = 1'b1;
     clocks(10);
     @(negedge clk);
     #(PERIOD / 4);
     scenario = name;
-    pd_log = "";
     clamp_log = "";
     ready_log = "";
     samples = 0;
@@ -191,10 +231,8 @@ module sequencer_tb;
     ready_rose = -1.0;
   endtask
 
-  task automatic finish(input string pd_expected, input string clamp_expected,
-                        input string ready_expected);
-    expect_log("pd", pd_log, pd_expected);
-    expect_log("clamp", clamp_log, clamp_expected);
+  task automatic finish(input string clamp_expected, input string ready_expected);
+    expect_log("clamp_n", clamp_log, clamp_expected);
     expect_log("ready", ready_log, ready_expected);
     check("model", samples > 0 && mismatches == 0,
           $sformatf("%0d samples, %0d mismatches%s", samples, mismatches, first_mismatch));
@@ -203,13 +241,13 @@ module sequencer_tb;
   // EN rises with CLK low, BGOOD follows 30 clocks later
   task automatic wake();
     drive_en(1'b1);
-    low_phase_after(30);
-    bgood = 1'b1;
+    low_phase_after_en(30);
+    drive_bgood(1'b1);
   endtask
 
-  string normal_pd, normal_clamp, normal_ready;
+  string opened, woken;
 
-  // EN low for 20 ns, offset from a falling edge, in the middle of a run
+  // EN low for 20 ns, offset from a falling edge, after READY
   task automatic en_low_pulse(input string name, input realtime offset);
     start(name);
     wake();
@@ -219,33 +257,43 @@ module sequencer_tb;
     #20ns;
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    finish({opened, at_en(0), opened}, {woken, at_en(0), woken});
   endtask
 
   // EN high for 20 ns from power-down, then a full wake-up
   task automatic en_high_pulse(input string name, input realtime offset);
     start(name);
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     #offset;
     drive_en(1'b1);
     #20ns;
     drive_en(1'b0);
     clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
+    expect_levels("powered_down", 0, 0);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    finish(opened, woken);
+  endtask
+
+  // BGOOD low for a given time, offset from a falling edge, after READY
+  task automatic bgood_low_pulse(input string name, input realtime offset, input realtime width);
+    start(name);
+    wake();
+    wait_edge(200);
+    #offset;
+    drive_bgood(1'b0);
+    expect_levels("at_once", 0, 0);
+    #(width - 10ps);
+    drive_bgood(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish({opened, at_bg(0), opened}, {woken, at_bg(0), woken});
   endtask
 
   initial begin
     realtime rose;
-    realtime opening;
-    realtime settling;
 
-    normal_pd = at_en(0);
-    normal_clamp = at(0, CLAMP_EDGE);
-    normal_ready = at(1, READY_EDGE);
+    opened = at(1, OPEN_EDGE);
+    woken = at(1, READY_EDGE);
 
     fork
       begin
@@ -257,75 +305,91 @@ module sequencer_tb;
 
     #1ns;
     drive_en(1'b0);
-    bgood = 1'b0;
+    drive_bgood(1'b0);
     #1ns;
     comparing = 1;
 
-    // normal wake-up, with the delays from EN in time as well as in edges
+    // normal wake-up, BGOOD at the latest time a normal enable allows, with the delays in time
+    // as well as in edges; each step comes a quarter period after an edge, so the first active
+    // edge after it is 3/4 period later
     start("wake");
-    expect_levels("powered_down", 1, 1, 0);
+    expect_levels("powered_down", 0, 0);
     @(negedge clk);
     #(PERIOD / 4);
     rose = $realtime;
-    wake();
+    drive_en(1'b1);
+    #BGOOD_LATEST;
+    drive_bgood(1'b1);
+    expect_levels("clamped", 0, 0);
     wait_edge(READY_EDGE + 20);
-    // EN rose a quarter period after an edge, so the first active edge is 3/4 period later
-    opening = (CLAMP_EDGE - 1) * PERIOD + PERIOD * 3 / 4;
-    settling = (READY_EDGE - 1) * PERIOD + PERIOD * 3 / 4;
-    check("clamp_delay", clamp_opened - rose == opening,
-          $sformatf("%0.2f ns from EN to CLAMP low, expected %0.2f", clamp_opened - rose, opening));
-    check("ready_delay", ready_rose - rose == settling,
-          $sformatf("%0.2f ns from EN to READY, expected %0.2f", ready_rose - rose, settling));
-    expect_levels("woken", 0, 0, 1);
-    finish(normal_pd, normal_clamp, normal_ready);
+    expect_delay("open_after_bgood", clamp_opened - release_time,
+                 (OPEN_EDGE - 1) * PERIOD + PERIOD * 3 / 4);
+    expect_delay("ready_after_bgood", ready_rose - release_time,
+                 (READY_EDGE - 1) * PERIOD + PERIOD * 3 / 4);
+    check("ready_after_en", ready_rose - rose <= READY_LIMIT,
+          $sformatf("%0.2f ns with BGOOD %0.0f ns after EN, limit %0.0f", ready_rose - rose,
+                    release_time - rose, READY_LIMIT));
+    expect_levels("woken", 1, 1);
+    finish(opened, woken);
 
     // EN rising while CLK is high shortens the first low phase of the gated clock
     start("wake_clk_high");
     #(PERIOD / 2);
+    drive_bgood(1'b1);
     drive_en(1'b1);
-    bgood = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     // BGOOD already high through power-down
     start("wake_bgood_early");
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     clocks(5);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
+
+    // BGOOD 20 us after EN: the clamp stays closed for the whole first interval after it
+    start("bgood_late");
+    drive_en(1'b1);
+    low_phase_after_en(199);
+    expect_levels("waiting", 0, 0);
+    low_phase_after_en(200);
+    drive_bgood(1'b1);
+    wait_edge(READY_EDGE + 20);
+    expect_delay("open_after_bgood", clamp_opened - bgood_time,
+                 (OPEN_EDGE - 1) * PERIOD + PERIOD * 3 / 4);
+    finish(opened, woken);
 
     // EN falls during the count, then a whole sequence must follow the next rise
     start("en_drop_before_n1");
     wake();
     high_phase_after(40);
     drive_en(1'b0);
-    expect_levels("at_once", 1, 1, 0);
+    expect_levels("at_once", 0, 0);
     clocks(10);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     start("en_drop_between");
     wake();
-    low_phase_after(120);
+    low_phase_after(100);
     drive_en(1'b0);
-    expect_levels("at_once", 1, 1, 0);
+    expect_levels("at_once", 0, 0);
     clocks(10);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp}, normal_ready);
+    finish({opened, at_en(0), opened}, woken);
 
     start("en_drop_after_ready");
     wake();
     high_phase_after(200);
     drive_en(1'b0);
-    expect_levels("at_once", 1, 1, 0);
+    expect_levels("at_once", 0, 0);
     clocks(10);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    finish({opened, at_en(0), opened}, {woken, at_en(0), woken});
 
     // EN low for exactly one clock, and shorter, between edges and across one
     start("en_low_one_clock");
@@ -335,8 +399,7 @@ module sequencer_tb;
     clocks(1);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    finish({opened, at_en(0), opened}, {woken, at_en(0), woken});
 
     en_low_pulse("en_low_short_clk_low", 10ns);
 
@@ -346,26 +409,26 @@ module sequencer_tb;
 
     // EN high for one clock or less from power-down must leave nothing behind
     start("en_high_one_clock");
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     drive_en(1'b1);
     clocks(1);
     drive_en(1'b0);
     clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
+    expect_levels("powered_down", 0, 0);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     start("en_high_three_clocks");
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     drive_en(1'b1);
     clocks(3);
     drive_en(1'b0);
     clocks(20);
-    expect_levels("powered_down", 1, 1, 0);
+    expect_levels("powered_down", 0, 0);
     drive_en(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish({at_en(0), at_en(1), normal_pd}, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     en_high_pulse("en_high_short_clk_low", 2ns);
 
@@ -373,129 +436,93 @@ module sequencer_tb;
 
     en_high_pulse("en_high_short_across_edge", 65ns);
 
-    // BGOOD late: the count holds at N1 with CLAMP asserted
-    start("bgood_late");
-    drive_en(1'b1);
-    low_phase_after(150);
-    bgood = 1'b1;
-    wait_edge(151 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, at(0, 151 + BGOOD_LATENCY), at(1, 151 + BGOOD_LATENCY + SETTLE));
-
-    start("bgood_just_in_time");
-    drive_en(1'b1);
-    low_phase_after(CLAMP_EDGE - BGOOD_LATENCY - 1);
-    bgood = 1'b1;
-    wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
-
-    start("bgood_one_clock_late");
-    drive_en(1'b1);
-    low_phase_after(CLAMP_EDGE - BGOOD_LATENCY);
-    bgood = 1'b1;
-    wait_edge(READY_EDGE + 21);
-    finish(normal_pd, at(0, CLAMP_EDGE + 1), at(1, READY_EDGE + 1));
-
-    // BGOOD drops during the count, between N1 and N2, and after READY
+    // BGOOD drops before N1, between N1 and N2, and after READY: both intervals start again
     start("bgood_drop_before_n1");
     wake();
     low_phase_after(40);
-    bgood = 1'b0;
-    low_phase_after(50);
-    bgood = 1'b1;
+    drive_bgood(1'b0);
+    clocks(10);
+    drive_bgood(1'b1);
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    expect_delay("open_after_bgood", clamp_opened - bgood_time,
+                 (OPEN_EDGE - 1) * PERIOD + PERIOD * 3 / 4);
+    finish(opened, woken);
 
     start("bgood_drop_between");
     wake();
-    low_phase_after(120);
-    bgood = 1'b0;
+    low_phase_after(100);
+    drive_bgood(1'b0);
+    expect_levels("at_once", 0, 0);
     clocks(20);
-    expect_levels("clamped", 0, 1, 0);
-    low_phase_after(140);
-    bgood = 1'b1;
-    wait_edge(141 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, {normal_clamp, at(1, 121 + BGOOD_LATENCY), at(0, 141 + BGOOD_LATENCY)},
-           at(1, 141 + BGOOD_LATENCY + SETTLE));
+    expect_levels("clamped", 0, 0);
+    drive_bgood(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish({opened, at_bg(0), opened}, woken);
 
     start("bgood_drop_after_ready");
     wake();
     low_phase_after(200);
-    bgood = 1'b0;
-    clocks(20);
-    expect_levels("clamped", 0, 1, 0);
-    low_phase_after(230);
-    bgood = 1'b1;
-    wait_edge(231 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, {normal_clamp, at(1, 201 + BGOOD_LATENCY), at(0, 231 + BGOOD_LATENCY)},
-           {normal_ready, at(0, 201 + BGOOD_LATENCY), at(1, 231 + BGOOD_LATENCY + SETTLE)});
+    drive_bgood(1'b0);
+    expect_levels("at_once", 0, 0);
+    clocks(50);
+    expect_levels("clamped", 0, 0);
+    drive_bgood(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish({opened, at_bg(0), opened}, {woken, at_bg(0), woken});
 
-    // BGOOD glitches: one sampled low costs the whole settling interval, one between edges nothing
-    start("bgood_low_short_between_edges");
-    wake();
-    wait_edge(200);
-    #10ns;
-    bgood = 1'b0;
-    #20ns;
-    bgood = 1'b1;
-    wait_edge(260);
-    finish(normal_pd, normal_clamp, normal_ready);
+    // BGOOD glitches after READY, down to a few ns between edges
+    bgood_low_pulse("bgood_low_3ns_clk_low", 10ns, 3ns);
 
-    start("bgood_low_short_across_edge");
-    wake();
-    wait_edge(200);
-    #90ns;
-    bgood = 1'b0;
-    #20ns;
-    bgood = 1'b1;
-    wait_edge(202 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, {normal_clamp, at(1, 201 + BGOOD_LATENCY), at(0, 202 + BGOOD_LATENCY)},
-           {normal_ready, at(0, 201 + BGOOD_LATENCY), at(1, 202 + BGOOD_LATENCY + SETTLE)});
+    bgood_low_pulse("bgood_low_short_clk_low", 10ns, 20ns);
 
-    start("bgood_low_one_clock_between");
-    wake();
-    low_phase_after(120);
-    bgood = 1'b0;
-    clocks(1);
-    bgood = 1'b1;
-    wait_edge(122 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, {normal_clamp, at(1, 121 + BGOOD_LATENCY), at(0, 122 + BGOOD_LATENCY)},
-           at(1, 122 + BGOOD_LATENCY + SETTLE));
+    bgood_low_pulse("bgood_low_short_clk_high", 60ns, 20ns);
 
-    start("bgood_high_short_holding");
+    bgood_low_pulse("bgood_low_short_across_edge", 90ns, 20ns);
+
+    bgood_low_pulse("bgood_low_one_clock", 25ns, PERIOD);
+
+    bgood_low_pulse("bgood_low_many_clocks", 25ns, 70 * PERIOD);
+
+    // BGOOD glitches high while EN waits for it: nothing reaches the outputs
+    start("bgood_high_short");
     drive_en(1'b1);
-    wait_edge(100);
+    wait_en_edge(100);
     #90ns;
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     #20ns;
-    bgood = 1'b0;
-    low_phase_after(150);
-    bgood = 1'b1;
-    wait_edge(151 + BGOOD_LATENCY + SETTLE + 20);
-    finish(normal_pd, {at(0, 101 + BGOOD_LATENCY), at(1, 102 + BGOOD_LATENCY),
-                       at(0, 151 + BGOOD_LATENCY)}, at(1, 151 + BGOOD_LATENCY + SETTLE));
+    drive_bgood(1'b0);
+    low_phase_after_en(110);
+    drive_bgood(1'b1);
+    #(PERIOD * 2);
+    drive_bgood(1'b0);
+    low_phase_after_en(150);
+    expect_levels("clamped", 0, 0);
+    drive_bgood(1'b1);
+    wait_edge(READY_EDGE + 20);
+    finish(opened, woken);
 
     // power-down with the clock running and stopped at either level, then a normal wake-up
     start("powerdown_clock");
     clocks(20);
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     clocks(5);
     wait (clk === 1'b0);
     clock_on = 1'b0;
     #2us;
-    bgood = 1'b0;
+    drive_bgood(1'b0);
     clock_on = 1'b1;
     wait (clk === 1'b1);
     clock_on = 1'b0;
     #2us;
     clock_on = 1'b1;
     clocks(20);
-    expect_levels("held", 1, 1, 0);
-    expect_log("quiet", {pd_log, clamp_log, ready_log}, "");
+    expect_levels("held", 0, 0);
+    expect_log("quiet", {clamp_log, ready_log}, "");
     @(negedge clk);
     #(PERIOD / 4);
     wake();
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     // EN rises with the clock stopped; counting starts with the clock
     start("wake_clock_stopped_low");
@@ -503,24 +530,24 @@ module sequencer_tb;
     clock_on = 1'b0;
     #1us;
     drive_en(1'b1);
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     #1us;
-    expect_levels("waiting", 0, 1, 0);
+    expect_levels("waiting", 0, 0);
     clock_on = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     start("wake_clock_stopped_high");
     wait (clk === 1'b1);
     clock_on = 1'b0;
     #1us;
     drive_en(1'b1);
-    bgood = 1'b1;
+    drive_bgood(1'b1);
     #1us;
-    expect_levels("waiting", 0, 1, 0);
+    expect_levels("waiting", 0, 0);
     clock_on = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     // CLK stopped with EN high: the state holds, and edges resume the count where it stood
     start("clock_stop_before_n1");
@@ -529,51 +556,54 @@ module sequencer_tb;
     wait (clk === 1'b1);
     clock_on = 1'b0;
     #5us;
-    expect_levels("held", 0, 1, 0);
+    expect_levels("held", 0, 0);
     clock_on = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
     start("clock_stop_between");
     wake();
-    low_phase_after(120);
+    low_phase_after(100);
     clock_on = 1'b0;
     #5us;
-    expect_levels("held", 0, 0, 0);
+    expect_levels("held", 1, 0);
     clock_on = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish(normal_pd, normal_clamp, normal_ready);
+    finish(opened, woken);
 
-    start("clock_stop_after_ready");
+    // BGOOD drops and returns with the clock stopped high: the outputs fall at once, and the
+    // intervals run again once the clock is back
+    start("bgood_drop_clock_stopped");
     wake();
     high_phase_after(200);
     clock_on = 1'b0;
     #5us;
-    expect_levels("held", 0, 0, 1);
-    bgood = 1'b0;
+    expect_levels("held", 1, 1);
+    drive_bgood(1'b0);
+    expect_levels("at_once", 0, 0);
     #1us;
-    expect_levels("bgood_unsampled", 0, 0, 1);
+    drive_bgood(1'b1);
+    #1us;
+    expect_levels("waiting", 0, 0);
     clock_on = 1'b1;
-    wait_edge(200 + 1 + BGOOD_LATENCY + 10);
-    finish(normal_pd, {normal_clamp, at(1, 201 + BGOOD_LATENCY)},
-           {normal_ready, at(0, 201 + BGOOD_LATENCY)});
+    wait_edge(READY_EDGE + 20);
+    finish({opened, at_bg(0), opened}, {woken, at_bg(0), woken});
 
-    // EN low and high again with the clock stopped
+    // EN low and high again with the clock stopped low
     start("en_drop_clock_stopped");
     wake();
-    high_phase_after(200);
+    low_phase_after(200);
     clock_on = 1'b0;
     #1us;
     drive_en(1'b0);
-    expect_levels("at_once", 1, 1, 0);
+    expect_levels("at_once", 0, 0);
     #1us;
     drive_en(1'b1);
     #1us;
-    expect_levels("waiting", 0, 1, 0);
+    expect_levels("waiting", 0, 0);
     clock_on = 1'b1;
     wait_edge(READY_EDGE + 20);
-    finish({normal_pd, at_en(1), at_en(0)}, {normal_clamp, at_en(1), normal_clamp},
-           {normal_ready, at_en(0), normal_ready});
+    finish({opened, at_en(0), opened}, {woken, at_en(0), woken});
 
     scenario = "whole_run";
     check("model", all_samples > 0 && all_mismatches == 0,
