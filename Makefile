@@ -6,15 +6,20 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 PYTHON ?= python3
-CELLS := gm_cell mirrors clamp bias lshift vcmgen outbuf hvshift lvshift
+CELLS := gm_cell mirrors clamp bias lshift vcmgen outbuf hvshift lvshift seqsupply vddwatch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/sequencer.spice
 SEQ_CELLS := build/seq/sequencer_cells.spice
-COSIM := build/seq/sequencer_cosim
+SEQ_XSPICE := build/seq/sequencer_xspice.spice
+SEQ_FLOW := build/seq/flow
+SEQ_RESULTS := $(SEQ_FLOW)/results/ihp-sg13g2/sequencer/base
+SEQ_FINAL := $(SEQ_RESULTS)/6_final.v
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_LIBERTY := $(addprefix $(KIT_CELLS)/lib/sg13g2_stdcell_,slow_1p08V_125C.lib typ_1p20V_25C.lib fast_1p32V_m40C.lib)
 GUESS := build/op_guess/op_guess.inc
 MODEL := build/model/calroot.osdi
 
-.PHONY: all netlists seq seq-bench flow plots r8 layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
+.PHONY: all netlists seq seq-bench flow plots layout layout-png model thd-sweep sim check signoff test wakeup-cells op-guess crossings offset-groups headroom clean
 
 all: netlists seq layout $(MODEL) $(GUESS)
 
@@ -56,22 +61,26 @@ layout-png: $(LAYOUT)
 	klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/core_layout.png
 
 
-seq: $(SEQ) $(SEQ_CELLS) $(COSIM)
+seq: $(SEQ) $(SEQ_CELLS) $(SEQ_XSPICE)
 
-# the same kit-cell netlist under its own name, for decks that also hold the RTL model
-$(SEQ_CELLS): $(SEQ)
-	sed 's/^\.SUBCKT sequencer /.SUBCKT sequencer_cells /' $< >$@
-	@grep -q '^\.SUBCKT sequencer_cells ' $@ || { echo "no sequencer_cells in $@"; exit 1; }
+# The stock flow on the sequencer, once. Its final netlist is the one that the GDS and
+# LVS hold, and the port order comes from its synthesis netlist, which keeps the RTL's.
+$(SEQ_FINAL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc $(wildcard flow/*.tcl) flow/seq_flow.py
+	$(PYTHON) flow/seq_flow.py --flow-only --work $(SEQ_FLOW)
 
-# digital model of the same RTL for benches that only need the logic to act
-$(COSIM): rtl/sequencer.sv benches/sequencer_cosim.sv
-	mkdir -p build/seq
-	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+# kit cells, for the benches whose current counts, also under the name sequencer_cells
+# for decks that hold another form as well
+$(SEQ) $(SEQ_CELLS) &: $(SEQ_FINAL) flow/netlist.py
+	$(PYTHON) flow/netlist.py $(SEQ_FINAL) --library $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
+	  --order $(SEQ_RESULTS)/1_2_yosys.v --def $(SEQ_RESULTS)/6_final.def \
+	  --out sequencer=$(SEQ) --out sequencer_cells=$(SEQ_CELLS)
 
-$(SEQ): rtl/sequencer.sv synth/sequencer.ys
-	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/sequencer.ys
-	@grep -qi '^\.subckt sequencer' $@ || { echo "yosys gave no sequencer netlist"; exit 1; }
+# XSPICE digital primitives with the Liberty delays of the three supply corners. The
+# outputs ramp over at least 1 ns, because the Liberty's 0.3 ns ramps from a behavioural
+# source stalled ngspice's time step at the fast corner.
+$(SEQ_XSPICE): $(SEQ_FINAL) flow/xspice.py flow/liberty.py flow/netlist.py
+	$(PYTHON) flow/xspice.py $(SEQ_FINAL) --library $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
+	  --order $(SEQ_RESULTS)/1_2_yosys.v $(KIT_LIBERTY:%=--liberty %) --min-ramp 1e-9 --out $@
 
 # the Verilog-A model, compiled for ngspice
 model: $(MODEL)
@@ -97,11 +106,6 @@ flow:
 plots: all
 	$(PYTHON) doc/plots.py
 
-# late supplies (design review R8): VDD after EN, and VDDD late with EN low, on the
-# kit-cell sequencer at tt and slow, about two CPU-hours a run; rewrites runs/r8.md
-r8: all
-	$(PYTHON) runs/r8.py --record runs/r8.md
-
 # the main job: the ac bench at typical
 sim: all
 	signoff sim signoff/calroot.toml ac --corner tt
@@ -118,7 +122,7 @@ GUESS_SOURCES := $(NETLISTS) $(LAYOUT) $(CORE_SCHEMATIC) spice/calroot.spice ben
 
 op-guess: $(GUESS)
 
-$(GUESS): $(GUESS_SOURCES) | $(SEQ)
+$(GUESS): $(GUESS_SOURCES) | $(SEQ) $(SEQ_XSPICE)
 	rm -rf $(GUESS_RUN) $@
 	signoff sim signoff/calroot.toml op_guess --corner slow --out $(GUESS_RUN) >build/op_guess.log 2>&1 || { cat build/op_guess.log; exit 1; }
 	@test -n "$$(find $(GUESS_RUN) -name op_guess.txt)" || { echo "op_guess: no end state written"; cat build/op_guess.log; exit 1; }

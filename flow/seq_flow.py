@@ -116,16 +116,8 @@ def read(path):
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow",
-                        help="run folder, emptied first (default build/flow)")
-    parser.add_argument("--minutes", type=float, default=FLOW_MINUTES,
-                        help="wall-clock guard for the whole run")
-    args = parser.parse_args()
-    start = time.monotonic()
-    deadline = start + 60 * args.minutes
-
+def environment():
+    """The flow's environment, with the kit's Liberty and OpenROAD checked."""
     env = dict(os.environ)
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     env.setdefault("PDK_ROOT", "/opt/pdk")
@@ -139,17 +131,45 @@ def main():
     openroad = flow_home.parent / "tools/install/OpenROAD/bin/openroad"
     if not os.access(openroad, os.X_OK):
         raise FlowError(f"no OpenROAD at {openroad}")
+    return env, flow_home, kit_liberty, openroad
 
+
+def run_flow(work, deadline, env, flow_home):
+    """The stock flow up to the final netlist and GDS; returns the results folder."""
     # The flow writes some files into its working folder, so it runs in ours.
-    work = args.work.resolve()
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     run(["make", "-f", str(flow_home / "Makefile"), f"FLOW_HOME={flow_home}",
          f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=1", "finish"],
         deadline, work / "flow.log", env, work)
-
     results = work / "results" / PLATFORM / DESIGN / "base"
+    if not (results / "6_final.v").is_file():
+        raise FlowError(f"the flow wrote no {results / '6_final.v'}")
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow",
+                        help="run folder, emptied first (default build/flow)")
+    parser.add_argument("--minutes", type=float, default=FLOW_MINUTES,
+                        help="wall-clock guard for the whole run")
+    parser.add_argument("--flow-only", action="store_true",
+                        help="stop after the flow's final netlist, without the timing sessions")
+    args = parser.parse_args()
+    start = time.monotonic()
+    deadline = start + 60 * args.minutes
+
+    env, flow_home, kit_liberty, openroad = environment()
+    results = run_flow(args.work.resolve(), deadline, env, flow_home)
+    work = args.work.resolve()
     logs = work / "logs" / PLATFORM / DESIGN / "base"
+    if args.flow_only:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"seq_flow: final netlist {results / '6_final.v'}, {time.monotonic() - start:.0f} s wall,"
+              f" {usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
+        return
+
     corner_logs = {}
     for corner, name in LIBERTY.items():
         check = work / f"check_setup_{corner}.rpt"
