@@ -7,7 +7,9 @@
 * The IP's top level with a test current source on each IB net; the core
 * is flat once drawn, so the current goes in at its ports.
 .subckt calroot_eloop VDD VDDD VSS VIN VCM VOUT EN CLK TRIM3 TRIM2 TRIM1 TRIM0 READY
-XSEQ CLK EN BGOODL PDL CLAMPL READY VDDD VSS sequencer
+XSEQ CLK ENS BGOODL CLAMPN RDY VSW VSS sequencer
+XSUP EN CLAMPN RDY DROP ENS PDL CLAMPL READY VSW VDDD VSS seqsupply
+XWATCH VDD EN DROP VDDD VSS vddwatch
 XHPD PDL PD PDB VDDD VDD VSS hvshift
 XHCL CLAMPL CLAMP CLAMPB VDDD VDD VSS hvshift
 XHT3 TRIM3 T3 T3B VDDD VDD VSS hvshift

@@ -1,8 +1,8 @@
-* calroot overload: VIN 600 mV below and then above VCM for 15 us each after a wake-up
+* calroot overload: VIN 600 mV below and then above VCM for 15 us each after a wake-up; sequencer as XSPICE primitives mapped from the flow's netlist
 .param tramp=1u ten=2u toff=1 code=8
 .param tlow=24u thigh=51u tover=15u
 .include benches/harness.inc
-.include benches/logic_cosim.inc
+.include build/seq/sequencer_xspice.spice
 VSIG vins vcmb DC 0 PWL(0 0 {tlow} 0 {tlow+20n} -0.6 {tlow+tover} -0.6 {tlow+tover+20n} 0
 + {thigh} 0 {thigh+20n} 0.6 {thigh+tover} 0.6 {thigh+tover+20n} 0)
 .option method=gear reltol=1e-4

@@ -1,8 +1,8 @@
-* calroot startup: I0 into the input geometric-mean cell 10 us after EN rises from power-down,
-* read at the bias's output copy, since the core is flat once drawn
+* calroot startup: I0 into the input geometric-mean cell 10 us after EN rises from power-down; sequencer as XSPICE primitives mapped from the flow's netlist
+* I0 is read at the bias's output copy, since the core is flat once drawn.
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
-.include benches/logic_cosim.inc
+.include build/seq/sequencer_xspice.spice
 VSIG vins vcmb DC 0
 .option method=gear reltol=1e-4
 .save v(en) @n.xdut.xbias.xmib0.nsg13_hv_nmos[ids]

@@ -34,24 +34,31 @@ XDUT vdd vddd 0 vin vcm vout en clk t3 t2 t1 t0 ready calroot
 CLOAD vout 0 2p
 CVCM vcm 0 1p
 
-* The IP runs in its woken state, and a kit-cell copy of the sequencer on its
-* own VDDD source gives the sequencer's current. The copy counts only in a
-* first, short run with VDD off: its flip-flops need a charge tolerance that
-* would make any run with the analog blocks many times slower.
+* The IP runs in its woken state, and a kit-cell copy of the switched supply
+* and the flow's sequencer on its own VDDD source gives the sequencer's current
+* while it counts, which is above its current after READY, when the counter
+* stops. The copy counts only in a first, short run with VDD off: its
+* flip-flops need a charge tolerance that would make any run with the analog
+* blocks many times slower.
 VDDDK vdddk 0 DC {vddd}
 VENKS enks 0 DC 0 PWL(0 0 0.5u 0 0.52u {vddd})
 RENK enks enk 2k
-VCLKKS clkks 0 DC 0 PULSE(0 {clocked*vddd} 1u 20n 20n 30n 100n 30)
+VCLKKS clkks 0 DC 0 PULSE(0 {clocked*vddd} 1u 20n 20n 30n 100n)
 RCLKK clkks clkk 2k
-XSEQK clkk enk vdddk pdk clampk readyk vdddk 0 sequencer_cells
+XSUPK enk clampnk rdyk 0 ensk pdlk clamplk readyk vswk vdddk 0 seqsupply
+XSEQK clkk ensk vdddk clampnk rdyk vswk 0 sequencer_cells
 .option method=gear reltol=1e-4
+* The copy's switched rail is off at the operating point and its cells float on
+* leakage, where gmin and source stepping both failed; 1 TOhm from every node
+* to ground settles them and adds about 1 nA to the currents read here.
+.option rshunt=1e12
 .save v(vout) v(xdut.u) v(xdut.bgood) v(xdut.clamp) v(vdd) i(vdd) i(vddd) i(vdddk)
 
 .control
 * sequencer copy counting
 option chgtol=1e-16
-tran 20n 4u 0 2n
-meas tran idddk avg i(vdddk) from=2u to=4u
+tran 20n 3u 0 2n
+meas tran idddk avg i(vdddk) from=1.5u to=3u
 let seq_ua = -1e6*idddk
 set seq_current = "$&seq_ua"
 

@@ -1,7 +1,7 @@
-* calroot thd: 300 mVpp at 20 kHz after a wake-up, mid trim code
+* calroot thd: 300 mVpp at 20 kHz after a wake-up, mid trim code; sequencer as XSPICE primitives mapped from the flow's netlist
 .param tramp=1u ten=2u toff=1 code=8 amp=0.15
 .include benches/harness.inc
-.include benches/logic_cosim.inc
+.include build/seq/sequencer_xspice.spice
 VSIG vins vcmb DC 0 SIN(0 {amp} 20k 22u)
 .option method=gear reltol=1e-4
 .save v(vout) v(ready)

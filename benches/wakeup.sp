@@ -1,9 +1,9 @@
-* calroot wakeup: supplies ramp with EN low and the state nodes at 0 V, then EN rises;
-* times count from EN, errors are against the settled output. The sequencer runs as
-* its RTL in d_cosim; wakeup_cells.sp is the same run with the kit cells.
+* calroot wakeup: supplies ramp with EN low and the state nodes at 0 V, then EN rises; sequencer as XSPICE primitives mapped from the flow's netlist
+* Times count from EN, errors are against the settled output; wakeup_cells.sp is
+* the same run with the flow's kit cells.
 .param tramp=1u ten=2u toff=1 code=8
 .include benches/harness.inc
-.include benches/logic_cosim.inc
+.include build/seq/sequencer_xspice.spice
 VSIG vins vcmb DC 0
 .option method=gear reltol=1e-4
 .save v(vout) v(ready) v(en) v(xdut.u) v(xdut.clamp) v(xdut.v1) v(xdut.v2)

@@ -2,8 +2,11 @@
 
 .subckt calroot VDD VDDD VSS VIN VCM VOUT EN CLK TRIM3 TRIM2 TRIM1 TRIM0 READY
 
-* sequencer on VDDD, kit cells
-XSEQ CLK EN BGOODL PDL CLAMPL READY VDDD VSS sequencer
+* sequencer on its switched VDDD, reset by EN, its rail, BGOOD or a fast VDD fall;
+* PD, CLAMP and READY forced beside it
+XSEQ CLK ENS BGOODL CLAMPN RDY VSW VSS sequencer
+XSUP EN CLAMPN RDY DROP ENS PDL CLAMPL READY VSW VDDD VSS seqsupply
+XWATCH VDD EN DROP VDDD VSS vddwatch
 
 * up to VDD: power-down, clamp and trim
 XHPD PDL PD PDB VDDD VDD VSS hvshift

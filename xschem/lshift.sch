@@ -119,12 +119,12 @@ C {lab_pin.sym} 600 800 0 0 {name=l69 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 640 770 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 800 0 1 {name=l71 sig_type=std_logic lab=VDD}
 T {detector load, 0.5 uA} 690 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=MNW l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=MNW l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 800 0 0 {name=l73 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1060 830 0 1 {name=l74 sig_type=std_logic lab=U}
 C {lab_pin.sym} 1060 800 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {wake-up boost, charges U up to the trip point} 1110 780 0 0 0.2 0.2 {}
+T {wake-up boost, charges U up to the trip point. L = 6u holds it near 40 uA, so U runs at most 0.4 V ahead of the state capacitors behind their 15.5 kOhm leads and the detector trips once; at L = 1u U leapt to 1.0 V, fell back below the trip point and the boost fired four or five times} 1110 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 800 0 0 {name=MDE l=10u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l130 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1860 800 0 0 {name=l131 sig_type=std_logic lab=mirror}
