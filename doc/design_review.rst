@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. The table keeps each fault that they showed with a
 failing case, its severity, what the design does about it, and the test or run
 that covers it. Cases R1 to R11 come from the first review, C1 to C3 from a
-second one, and the D cases from a review of the first cut at its corners.
+second one, the D cases from a review of the first cut at its corners, and
+the E cases from a review of the plan for supply order and power-down.
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +86,8 @@ second one, and the D cases from a review of the first cut at its corners.
      - medium
      - BGOOD gates the clamp release and READY; the PD and CLAMP shifters
        rest asserted without VDDD.
-     - Block deck ``hvshift_rest``; ``make r8`` (``runs/r8.md``), whole-IP
-       transients on the kit-cell sequencer. With VDDD late and EN low, PD and
-       CLAMP rest asserted and READY rises over a settled output at typical,
-       but READY touches 15 % of VDDD before that (open). The run with VDD
-       20 us after EN passed signoff's 150-minute limit and gave no figure
-       (open). Neither has run at the slow corner.
+     - Block deck ``hvshift_rest``; ``late_vdd`` and ``late_vddd`` at every
+       corner (see E2 and E3).
    * - R9
      - Slow corner: the clamp released at 6 us with no margin and U short by
        0.3 V.
@@ -214,3 +211,79 @@ second one, and the D cases from a review of the first cut at its corners.
        a need of at most 4.4 I0.
      - ``thd`` at the crossings (``make crossings``) and project row
        ``thd_headroom``.
+   * - E1
+     - Power-down was judged on the 58-cell Yosys netlist while the GDS holds
+       the flow's 75 cells. An ``.op`` at ff, 125 C, VDDD 1.32 V put the
+       drawn macro at about 2.26 uA against 2 uA while CI passed, and VDD's
+       share was read 2 to 3 us after EN fell, on a tail still decaying.
+     - high
+     - The benches take the flow's final netlist, and the flow buffers no
+       port. A thick-oxide header (``seqsupply``) switches the sequencer's
+       VDDD off while EN is low, and thick-oxide gates beside the shifters
+       force PD, CLAMP and READY. The flops leave reset only once their rail
+       is up. Power-down is read 30 to 40 us after EN falls and before the
+       first enable, with the change between two windows printed.
+     - ``powerdown`` at fast, 125 C, on the flow's netlist as kit cells, VDD
+       and VDDD printed apart (rows ``supply_powerdown``,
+       ``powerdown_margin``, ``powerdown_settled``); ``seq_bench``'s reset
+       test with a copy on a switched rail.
+   * - E2
+     - BGOOD compared I0 with I0/2 and stayed high while VDD sagged to about
+       2.3 V, below the headroom the cells need when slow and cold (2.63 V
+       by the headroom run). A BGOOD drop shorter than a clock period could
+       fall between the synchroniser's samples, and the count parked at N1,
+       so a late VDD opened the clamp before U was charged (4.55 % at tt and
+       41.9 % at slow when READY rose).
+     - high
+     - EN, the sequencer's rail and BGOOD form an asynchronous reset, and
+       both intervals count from the release. A supply-good detector on a
+       copy of the cell stack trips at 2.57 V (tt), 2.77 V (slow, code 5)
+       and 2.59 to 2.75 V (fast). A fast-fall detector (``vddwatch``) resets
+       the sequencer and pulls READY down within 7 to 10 ns of a steep VDD
+       fall, and the clamp closes only after READY is low. A 100 ns fall
+       still moves VOUT by 11 to 13 mV before READY falls (open, see the
+       supply-dip attempts record).
+     - ``late_vdd``, ``late_vddd`` and ``supply_dips`` at every corner
+       (rows ``late_vdd_error``, ``late_vddd_error``,
+       ``late_vddd_ready_early``, ``late_vddd_rest``, ``sag_error``,
+       ``dip_short_error``, ``dip_long_error``); ``seq_bench`` with the
+       planted fault ``logic_park_n1``; block decks ``bias_supply_good`` and
+       ``vddwatch``.
+   * - E3
+     - The supply-order benches stopped with the d_cosim time reversal when
+       VDD ramped after EN, the kit-cell late-VDD run passed signoff's
+       150-minute limit, and the kit-cell ``powerdown`` run was CI's
+       critical path at 22 minutes.
+     - high
+     - The transient benches run the flow's final netlist as XSPICE digital
+       gates with the kit's Liberty delays at each corner's VDDD, and the
+       kit cells stay only where their current counts.
+     - ``seq_forms`` (block deck, outside CI) runs both forms side by side.
+       Alone, the XSPICE form opens the clamp within 2 ns of the kit cells at
+       slow; in one deck with them it counts about every other edge (open,
+       ``seq-forms`` in the pending list). ``late_vdd``,
+       ``late_vddd`` and ``supply_dips`` at every corner in CI; the run time
+       of ``.ci/run`` in the README.
+   * - W1
+     - In the ``wakeup`` runs with the extracted core, LSHIFT's boost fired
+       four to five times while CLAMP was high, with U up to 1.0 V against
+       its final 0.86 to 0.91 V. The boost device outran the 155 ns lead of
+       the state capacitors, so U fell back below the detector's trip point.
+     - low
+     - Mended: the boost device MNW goes from 2/1 to 2/6 um. It fires once at
+       every corner, U never passes its final value, and U settles 3.06 us
+       (tt) and 3.58 us (slow) after EN, as before.
+     - ``wakeup`` at every corner (rows ``wakeup_settle``,
+       ``wakeup_ready_error``).
+   * - W2
+     - At the clamp release U and VOUT dip by 42 to 56 mV for about 50 ns,
+       with a 4 mV tail that settles over 1.5 us. About 46 fF of CLAMP wiring
+       in the drawn core couples onto VU and V2; the switches alone give 4 to
+       6 mV on the schematic core.
+     - low
+     - Kept: the dip adds about 0.4 us to the settling (7.8 us after EN at
+       tt against 20 us) and ends 6 us before READY, whose error stays below
+       0.01 %. The cure is in the core's layout (CLAMP routed away from VU and
+       V2, or shielded), which the next drawing of the core takes up.
+     - ``wakeup`` at every corner (rows ``wakeup_settle``,
+       ``wakeup_ready_error``).

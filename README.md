@@ -51,10 +51,12 @@ VCM clips the output low instead of tripping the boost against the loop.
 | TRIM[3:0] | VDDD, static | cut-off trim |
 | READY | VDDD | output settled |
 
-EN must be low while VDDD ramps, because the macro has no power-on reset of
-its own. After EN rises, the bias starts at once, the clamp on both state
-nodes opens after 80 clock cycles once BGOOD is high, and READY rises after
-170 cycles.
+After EN rises, the bias starts at once and a thick-oxide header powers the
+sequencer. Once EN, the sequencer's rail and BGOOD are all high, the clamp on
+both state nodes opens after 67 clock cycles and READY rises 63 cycles later.
+BGOOD falls when the bias or VDD's headroom is lost, and any drop of EN, the
+rail or BGOOD resets the sequencer at once, so READY falls and both intervals
+run again. The supplies may come up in any order.
 
 ## Results
 
@@ -76,10 +78,10 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 | output offset, mean and 3 sigma, 30 samples | 15 mV | 12.1, 12.1, 12.8 mV (sigma 3.9 to 4.0 mV) | `offset` |
 | THD, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | `thd` |
 | output noise, 1 kHz to 1 MHz | 250 uVrms | 159, 135, 196 uVrms | `noise` |
-| active supply current after READY, signal running | 700 uA | 299.0 uA at tt (VDD 294.0, VDDD 5.0) | `supply` |
-| power-down current, fast, 125 C | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | `powerdown` |
-| output settled after EN | 20 us | 8.74, 8.66, 8.78 us | `wakeup` |
-| READY after EN | 20 us | 17.26 us at every corner | `wakeup` |
+| active supply current after READY, signal running | 700 uA | 307.3 uA at tt (VDD 300.6, VDDD 6.8) | `supply` |
+| power-down current, fast, 125 C | 2 uA | 0.107 uA (VDD 0.085, VDDD 0.005) | `powerdown` |
+| output settled after EN | 20 us | 8.54, 8.66, 8.58 us | `wakeup` |
+| READY after EN | 20 us | 14.36, 14.57, 14.36 us | `wakeup` |
 | least damping ratio of the whole IP | 0.4 | 0.530, 0.533, 0.526 | `stability` |
 | I0 10 us after EN | 0.5 uA | 3.92, 3.03, 5.67 uA | `startup` |
 | dynamic range, stretch | 60 dB | 56.5, 57.9, 54.7 dB, missed | `noise` |
@@ -91,12 +93,11 @@ and fast (ff, 3.6 V, 125 C, best-case). Open items are listed in
 
 The offset figures are from 30 samples a corner with the core extracted,
 before the trim ladder took its final step size (the mid-code resistor, and
-so the operating point, is the same). The power-down current leaves only 13 nA
-of margin. Nearly all of it is leakage of the sequencer's kit cells on VDDD
-(1.55 uA at 1.32 V and 125 C), which rose by 38 nA when the sequencer learned
-to send the count back to N1 on a BGOOD drop.
+so the operating point, is the same). The power-down current is leakage of the analog blocks on VDD (85 nA); a
+thick-oxide header switches the sequencer's kit cells off its VDDD, which then
+draws about 5 nA.
 
-The design's own rows, all met:
+The design's own rows, all met but the two dip rows:
 
 | row | limit | result (tt, slow, fast) | bench |
 |---|---|---|---|
@@ -109,7 +110,13 @@ The design's own rows, all met:
 | `lshift_phase_margin`, LSHIFT through its replica | 45 deg | 57.0, 57.7, 55.6 deg | `lshift_loop` |
 | `overload_recovery_low` and `_high`, after 15 us at VCM -/+ 600 mV | 10 us | 7.3 to 9.7 us (slow worst) | `overload` |
 | `overload_clip_low` and `_high`, VOUT step over VIN step | 0.25 | 0.49 to 1.00 | `overload` |
-| `powerdown_after_run` | 2 uA | 1.99 uA | `powerdown` |
+| `powerdown_margin`, power-down held 20 % inside the limit | 1.6 uA | 0.107 uA | `powerdown` |
+| `powerdown_settled`, change between two windows after EN falls | 5 % | 3.3 % | `powerdown` |
+| `wakeup_release`, clamp released after EN | 20 us | 8.06, 8.26, 8.06 us | `wakeup` |
+| `late_vdd_error`, VDD 20 us after EN | 1 % | 0.0093, 0.0070, 0.0040 % | `late_vdd` |
+| `late_vddd_error`, `late_vddd_ready_early`, `late_vddd_rest`, VDDD late | 1 %, 10 %, 90 % | 0.0093 % at most, 0.87 % at most, 100 % | `late_vddd` |
+| `sag_error`, VDD to 2.7 V for 5 us after READY | 1 % | 0.32, 0.19, 0.44 % | `supply_dips` |
+| `dip_short_error` and `dip_long_error`, VDD to 0 V for 100 ns and 5 us | 1 % | 3.6 to 4.5 %, missed (pending) | `supply_dips` |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
 3.0 V, slow at 3.6 V and 125 C, and passives against transistors) are run
@@ -160,14 +167,15 @@ are those of the machine image.
 | `make model` | compiles the Verilog-A model `model/calroot.va` with OpenVAF; the `model` bench (`model/bench.py`) fits it at a corner |
 | `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | the sequencer through OpenROAD-flow-scripts (`flow/seq_flow.py`), printing the worst slack of slow and fast and the route violations |
-| `make r8` | the late-supply wake-ups on the kit-cell sequencer at tt and slow (`runs/r8.md`), about two CPU-hours a run; at tt the late-VDDD run finished and the late-VDD run passed signoff's 150-minute limit (both open in `signoff/pending`) |
 | `make plots` | the datasheet's plots in `doc/` from fresh runs (needs matplotlib, outside CI) |
 | `make test` | builds everything, runs the tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
 Leaf cells are xschem schematics in `xschem/`; `spice/core.spice` and
 `spice/calroot.spice` are written by hand. The sequencer is
-`rtl/sequencer.sv`, synthesised by Yosys onto the kit's cells
-(`synth/sequencer.ys`). Benches are plain ngspice decks in `benches/`, with
+`rtl/sequencer.sv`, placed and routed by the kit's OpenROAD flow
+(`flow/`); `make` runs the flow once and converts its final netlist, the one
+in the GDS, into kit-cell and XSPICE forms (`flow/netlist.py`,
+`flow/xspice.py`). Benches are plain ngspice decks in `benches/`, with
 block decks in `benches/blocks/`, and the measurement code is the `calmeas`
 package.
 
@@ -195,6 +203,8 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than
 the analog parts. The benches therefore keep kit cells only where their own
-current counts (`supply`, `powerdown`), run the same RTL through d_cosim in the
-other transient benches, and use the woken state built from kit inverters in
-the small-signal ones.
+current counts (`supply`, `powerdown`). The other transient benches run the
+same final netlist as XSPICE digital gates whose delays come from the kit's
+Liberty at the corner's VDDD, and the small-signal ones use the woken state
+built from kit inverters. Each deck's title line names the form it uses.
+`benches/blocks/seq_forms.sp` runs both forms side by side (outside CI).

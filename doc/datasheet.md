@@ -52,52 +52,54 @@ loads VOUT with 2 pF.
 
 EN low holds the macro in power-down at once, without the clock: every bias
 branch is off, the two state nodes are clamped to the input level shifter's
-output, READY is low, and nothing in the sequencer toggles even with CLK
-running. When EN rises, the bias starts immediately. The sequencer counts
-falling edges of CLK and works through this table.
+output, READY is low, and the sequencer's own supply is switched off. When EN
+rises, the bias starts immediately and a thick-oxide header brings the
+sequencer's switched rail up within about 30 ns. The sequencer counts falling
+edges of CLK from the moment EN, its rail and BGOOD are all high (the release)
+and works through this table.
 
 | phase | PD (internal) | CLAMP (internal) | READY |
 |---|---|---|---|
 | EN low | 1 | 1 | 0 |
-| EN high, count below 80 | 0 | 1 | 0 |
-| count at 80 or more, bias good (BGOOD) | 0 | 0 | 0 |
-| count at 170, bias good | 0 | 0 | 1 |
+| EN high, before the release or before BGOOD is synchronised | 0 | 1 | 0 |
+| 67 edges after the release | 0 | 0 | 0 |
+| 130 edges after the release | 0 | 0 | 1 |
 
-EN and BGOOD each pass a two-stage synchroniser, and the outputs are
-registered, so the clamp opens 83 clock edges after EN (8.3 us at 10 MHz) and
-READY rises 173 edges after EN (17.3 us). The count waits at 80 until BGOOD is
-high, so a slow bias start or a late VDD only delays both steps.
+BGOOD passes a two-stage synchroniser and the outputs are registered, so the
+clamp opens 67 clock edges after the release (6.7 us at 10 MHz) and READY
+rises 63 edges after the clamp (6.3 us). BGOOD goes high once the bias carries
+half its current and VDD has the headroom that the filter core needs, about
+0.7 us after EN in a normal wake-up, so READY rises about 13.7 us after EN.
 
-If BGOOD falls while EN is high after the clamp has opened (with READY high
-or not), the count goes back to 80. The clamp closes and READY falls two clock
-edges after BGOOD is first sampled low. Once BGOOD is sampled high again the
-clamp opens two edges later, and READY rises 90 edges (9 us) after that, as in
-a wake-up with a late bias. The ADC should treat READY low as "do not
-convert".
+EN, BGOOD and the sequencer's rail together form an asynchronous reset. A drop
+of any of them, however short, closes the clamp and drops READY within a few
+nanoseconds, and both intervals run again from the next release. A late VDD,
+a slow bias start, a VDD dip or a sag below the headroom level therefore only
+delay READY, and READY is never high over an output that has not settled.
+The ADC should treat READY low as "do not convert".
 
 The sequencer's testbench (`seq_bench`) checks every output against a
 reference model of this table and against exact edge counts: the normal
 wake-up, EN dropping and glitching for one clock and less, BGOOD late,
 dropping and glitching, and the clock running or stopped in power-down and
-while enabled. A reset test with every flop starting unknown shows that no
-output is ever unknown once EN is low. The sequencer is placed and routed by
-the kit's OpenROAD flow from its own synthesis, as 64 cells after synthesis
-(14 flip-flops) and 75 once the clock tree and port buffers are in, fill
-aside, on a 0.0095 mm2 die with no route violation. The transistor benches simulate the project's Yosys netlist
-of the same RTL (58 cells, one clock buffer and no tree).
+while enabled. A reset test with every flop starting unknown, and a copy on a
+switched rail that comes up after EN, shows that no output is ever unknown
+once EN is low. The sequencer is placed and routed by the kit's OpenROAD flow
+with no port buffers, as 45 cells, fill aside, with no route violation. The
+transistor benches simulate the flow's final netlist: as kit cells where its
+current counts (`supply`, `powerdown`), and elsewhere as XSPICE digital gates
+mapped from the same netlist with the kit's Liberty delays at each corner's
+VDDD, which ngspice runs about a thousand times faster. Each bench's title
+line names the form it uses.
 
 ## Integration
 
-- EN must be low while VDDD ramps. The macro has no power-on reset of its own,
-  and the SoC's register reset holding EN low is what clears the sequencer.
-  With VDDD absent, the PD and CLAMP level shifters rest in the power-down
-  state, so the analog part draws no bias current.
-- VDD must be up before EN rises. If VDD comes later, the count is already
-  parked at 80 when BGOOD rises, the clamp opens before the level shifter has
-  charged U, and READY follows 90 clocks later over an output that has not
-  settled (a late-VDD run with the sequencer RTL in d_cosim, kept on a side
-  branch and not yet merged, gave 4.55 % of full scale at typical and 41.9 %
-  at slow when READY rose). This case is open.
+- The supplies may come up in any order. EN should be low while VDDD ramps,
+  which the SoC's register reset gives. With VDDD absent, the PD and CLAMP
+  level shifters rest in the power-down state, so the analog part draws no
+  bias current, and the sequencer's flops stay in reset until EN is high and
+  their switched rail is up. A VDD that comes up after EN only delays the
+  release, because BGOOD stays low until VDD has the core's headroom.
 - Drive VIN around VCM. The sense amplifier should take its output common
   mode from the VCM pin, because VCM tracks the level shifter's operating
   point over process and temperature (about 280 mV from the fast to the slow
@@ -124,7 +126,8 @@ core's extracted netlist (capacitance only) and the other blocks as
 schematics; "model" means the Verilog-A model with its parameters taken from
 block sweeps of the same netlists at that corner. Figures are from
 `signoff run` in the CI run of `.ci/run` on a clean clone, 2026-12-23, unless
-the run column names another.
+the run column says "signoff sim": those come from `signoff sim` runs of the
+finished design at each corner, made before the closing CI run.
 
 | row | limit | figure (tt, slow, fast, or worst) | source | run |
 |---|---|---|---|---|
@@ -135,11 +138,11 @@ the run column names another.
 | offset, mean and 3 sigma of 30 samples | +/- 15 mV | 12.1, 12.1, 12.8 mV | IP, core extracted | `offset` |
 | thd, 300 mVpp at 20 kHz, mid code | -40 dB | -48.2, -43.6, -53.8 dB | IP, core extracted | `thd` |
 | noise, 1 kHz to 1 MHz, .noise | 250 uVrms | 159, 135, 196 uVrms | IP, core extracted | `noise` |
-| supply_active, VDD and VDDD, signal running | 700 uA | 299.0 uA at tt | IP, core extracted | `supply` |
-| supply_powerdown, fast, 125 C, clock running | 2 uA | 1.99 uA (VDD 0.43, VDDD 1.55) | IP, core extracted | `powerdown` |
-| wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.74, 8.66, 8.78 us | IP, core extracted | `wakeup` |
-| wakeup_ready, READY after EN | 20 us | 17.26 us at every corner | IP, core extracted | `wakeup` |
-| wakeup_ready_error, VOUT error when READY rises | 1 % | 0.0003, 0.0023, 0.0003 % | IP, core extracted | `wakeup` |
+| supply_active, VDD and VDDD, signal running | 700 uA | 307.3 uA at tt (VDD 300.6, VDDD 6.8) | IP, core extracted | `supply`, signoff sim |
+| supply_powerdown, fast, 125 C, clock running | 2 uA | 0.107 uA (VDD 0.085, VDDD 0.005 settled) | IP, core extracted, sequencer from the flow's netlist | `powerdown`, signoff sim |
+| wakeup_settle, VOUT within 3 mV after EN | 20 us | 8.54, 8.66, 8.58 us | IP, core extracted | `wakeup`, signoff sim |
+| wakeup_ready, READY after EN | 20 us | 14.36, 14.57, 14.36 us | IP, core extracted | `wakeup`, signoff sim |
+| wakeup_ready_error, VOUT error when READY rises | 1 % | 0.0093, 0.0030, 0.0040 % | IP, core extracted | `wakeup`, signoff sim |
 | model_agreement, model against transistors, -3 dB frequency | 5 % | 2.0, 1.4, 2.9 % | model and IP, core extracted | `model` |
 | thd_model, stretch, 300 mVpp at 20 kHz | -50 dB | -49.1, -44.4, -56.3 dB, missed at tt and slow | model | `model` |
 | dynamic_range, stretch, typical | 60 dB | 56.5 dB, missed | IP, core extracted | `noise` |
@@ -151,7 +154,16 @@ the run column names another.
 | sequencer_route, route and antenna violations | 0 | 0 | routed sequencer | `seq_flow` |
 | core_q, Q of the extracted core on the IP's bias | 0.64 to 0.78 | 0.716, 0.699, 0.740 | core, extracted | `core_ac` (`signoff/core.toml`) |
 | gm_overdrive, I0 over g of a cell | 0.2 to 0.5 V | 0.31, 0.26, 0.42 V | IP, core extracted | `gm` |
-| powerdown_after_run, after EN high then low | 2 uA | 1.99 uA | IP, core extracted | `powerdown` |
+| powerdown_margin, the worse of before the first enable and 30 to 40 us after EN falls | 1.6 uA | 0.107 uA | IP, core extracted | `powerdown`, signoff sim |
+| powerdown_settled, change between the two windows after EN falls | 5 % | 3.3 % | IP, core extracted | `powerdown`, signoff sim |
+| wakeup_release, clamp released after EN | 20 us | 8.06, 8.26, 8.06 us | IP, core extracted | `wakeup`, signoff sim |
+| late_vdd_error, VDD 20 us after EN | 1 % | 0.0093, 0.0070, 0.0040 % | IP, core extracted | `late_vdd`, signoff sim |
+| late_vddd_error, VDDD late with EN low | 1 % | 0.0093, 0.0070, 0.0040 % | IP, core extracted | `late_vddd`, signoff sim |
+| late_vddd_ready_early, READY before the output settles | 10 % of VDDD | 0.72, 0.87, 0.44 % | IP, core extracted | `late_vddd`, signoff sim |
+| late_vddd_rest, PD and CLAMP while VDDD is absent | at least 90 % of VDD | 100 % at every corner | IP, core extracted | `late_vddd`, signoff sim |
+| sag_error, VDD to 2.7 V for 5 us after READY | 1 % | 0.32, 0.19, 0.44 % | IP, core extracted | `supply_dips`, signoff sim |
+| dip_short_error, VDD to 0 V for 100 ns after READY | 1 % | 3.72, 4.46, 3.62 %, missed | IP, core extracted | `supply_dips`, signoff sim |
+| dip_long_error, VDD to 0 V for 5 us after READY | 1 % | 3.72, 4.47, 3.62 %, missed | IP, core extracted | `supply_dips`, signoff sim |
 | thd_headroom, slow, 125 C, 3.0 V, code 5 | -40 dB | -56.7 dB | IP, core extracted | `thd` |
 | thd_fast_low_supply, fast, 125 C, 3.0 V, code 12 | -40 dB | -48.4 dB | IP, core extracted | `thd` |
 | eloop_damping, each cell's E loop | 0.4 | 0.70, 0.72, 0.68 | IP, core extracted | `eloop` |
@@ -208,33 +220,30 @@ bench, sequencer as its RTL in d_cosim, extracted core).
 
 The drawn core (`make layout-png`).
 
-## Late supplies
+## Supply order and supply faults
 
-Two whole-IP transients check the supply orders of the integration rules,
-with the sequencer as the Yosys netlist on kit cells (the RTL in d_cosim stops
-with a time reversal in its Icarus link when VDD ramps after EN). `make r8`
-runs them and writes `runs/r8.md`; the figures here are from that record, at
-typical only, on the extracted core.
+Three whole-IP transients check that READY is never high over a wrong
+output, whatever the supplies do. They run at every corner in CI, with the
+sequencer as XSPICE gates. The error is the largest distance of VOUT from its
+settled value while READY is high, as a share of the 300 mVpp full scale.
 
-| case | result at typical |
-|---|---|
-| VDD up from 1 us, VDDD ramped from 8 to 9 us with EN low, EN at 10 us | PD and CLAMP rest at VDD (asserted) while VDDD is absent and through its ramp, with 1.2 nA from VDD. READY rises 17.25 us after EN with VOUT within 0.0003 % of full scale of its final value, and VOUT settles 8.73 us after EN. |
-| VDDD up, EN high, VDD ramped 20 us after EN | no figure: the run (about 42 us of kit-cell logic) was still going after signoff's 150-minute limit |
+| case | behaviour | worst error (tt, slow, fast) |
+|---|---|---|
+| VDDD and EN up, VDD ramped 20 us after EN (`late_vdd`) | BGOOD rises 1.1 to 1.4 us after VDD, and READY follows the whole settling interval | 0.0093, 0.0070, 0.0040 % |
+| VDD up, VDDD ramped 8 us later with EN low, EN 1 us after VDDD (`late_vddd`) | PD and CLAMP rest asserted, READY stays below 0.9 % of VDDD until the output settles | 0.0093, 0.0070, 0.0040 % |
+| VDD down to 2.7 V for 5 us after READY, 1 us edges (`supply_dips`) | READY falls 150 to 270 ns into the sag and rises again 18 to 19 us after its start | 0.32, 0.19, 0.44 % |
+| VDD to 0 V for 100 ns or 5 us after READY, 100 ns edges (`supply_dips`) | READY falls 7 to 9 ns into the fall, and rises 14 us (100 ns dip) or 20 us (5 us dip) after it | 3.6 to 4.5 %, missed |
 
-In the late-VDDD run READY reached 184 mV (15 % of VDDD) at some time before
-the output settled, against the 10 % that the record allows. READY is low
-(ready_q and EN both low) from EN low onwards, so the most likely moment is
-VDDD's own ramp, when the output gate is not yet powered, but the run kept no
-waveform to show when. It stays below the usual 30 % input threshold of CMOS logic. Both late-supply
-cases stand open in `signoff/pending`, and neither has been run at the slow
-corner.
+A fall of VDD as steep as 100 ns to 0 V moves VOUT by 11 to 13 mV in the 7 to
+9 ns before READY is low (`doc/attempts/supply_dips.md`). Slower falls, down
+to the 1 us edges of the sag, are flagged in time.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
 | core (cells, mirrors, clamp, lead resistors, state capacitors) | 0.0675 mm2 (67,505 um2) | drawn, `core.area_um2` of `signoff run signoff/core.toml` |
-| sequencer, placed and routed | 0.0095 mm2 die (1279 um2 of cells) | `make flow` |
+| sequencer, placed and routed | 0.0100 mm2 die (873 um2 of cells, 45 cells) | `make flow` |
 | bias, level shifter, VCM generator, output follower, shifters | about 0.030 mm2 | estimate: 2.8 times their device area of 10,600 um2, the ratio of the drawn core's area to its device area (24,400 um2 with the capacitors) |
 | whole macro | about 0.12 mm2 | estimate: the parts above plus 10 % for the guard rings and routing between them |
 

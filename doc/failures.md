@@ -401,18 +401,130 @@ Fix: each cell carries a curvature term theta, fitted with VT from the same
 sweep. The model now gives -49.1, -44.4 and -56.3 dB at the three corners
 against -48.2, -43.6 and -53.8 dB on the transistors.
 
-## READY over an unsettled output when VDD is late (open)
+## Wake-up boost firing five times while the clamp is closed
 
-With VDDD up and VDD ramped 20 us after EN, the count has already reached N1
-and waits there for BGOOD. BGOOD rises about 1.1 us after VDD, and the clamp
-opens 0.2 us later, before LSHIFT has charged U and the state capacitors. READY
-then follows the fixed 90 clocks, while VOUT needs 10.8 us (typical) and
-14.2 us (slow) after the release to settle. When READY rose, VOUT was 4.55 %
-of full scale off at typical and 41.9 % at slow, against 1 %. These figures
-come from late-VDD runs with the sequencer RTL in d_cosim, which are on a side
-branch and not yet merged. The kit-cell run of the same case passed signoff's
-150-minute limit.
+With the core extracted, the `wakeup` bench showed the boost in LSHIFT firing
+four times at typical and five times at slow between 1.2 and 2.1 us after EN,
+and U jumping to 0.94 V (tt) and 1.01 V (slow) against its final 0.86 and
+0.91 V. The schematic core did the same. The detector MD watches U, but most
+of the charge goes into the two 10 pF state capacitors behind their 15.5 kOhm
+lead resistors (155 ns). MNW, at W/L = 2/1, lifted U and the fast parts of V1
+and V2 past the trip point in about 20 ns, the detector shut it off, and the
+charge then flowed on into the capacitors and pulled U back to between 0.3
+and 0.7 V, below the trip point, so the boost fired again. The inhibit MDE
+could not help, because the mirror carries no current while the OTA slews U
+up.
 
-Fix, not built yet: keep the clamp closed for a settling interval after BGOOD
-rises whenever the count is already at N1. The other way is to make VDD before
-EN an integration rule, which the datasheet now states.
+Fix: MNW is now 6 um long (W/L = 2/6). The boost gives about 40 uA into the
+leads instead of about 90 uA, so U runs at most 0.4 V ahead of the capacitors,
+and the detector backs off gradually. The boost fires once at tt and slow, U
+never goes above its final value, and it falls back at most 27 mV on the way
+up. U is within 1 % of its final value 3.06 us (tt) and 3.58 us (slow) after
+EN, against 3.04 and 3.61 us before, and the clamp opens at 8.26 us.
+
+## Supply-good trip moved 0.4 V with the trim code at fast
+
+The first supply-good detector ran its stack at a fixed multiple of I0. At the
+fast corner I0 falls from 5.7 uA at code 8 to 3.4 uA at code 12, and the stack
+diodes' overdrive fell with it, so the falling trip went from 2.70 V to 2.30 V
+(block bench `bias_supply_good`, schematic). The window between the core's
+headroom edge plus 0.1 V and 3.0 V minus 0.15 V is only 0.42 V wide at fast,
+so no single sizing fitted both codes.
+
+Fix: the stack sink and the sense reference are split into groups switched by
+the trim bits (a base unit plus 5, 3, 2 and 1 units of I0/6), so the stack
+current stays near constant from code 8 to code 12. The two stack diodes run at
+W/L 0.6, where the drop of VT with temperature and the rise of overdrive nearly
+cancel. The falling trip is now 2.59 to 2.75 V at fast over codes 8 to 12,
+2.77 V at slow (code 5) and 2.57 V at typical.
+
+## Supply-good detector slow on a steep VDD fall
+
+With VDD falling to 0 V in 100 ns, BGOOD first fell only as VDD itself
+collapsed (83 ns to below 0.6 V). The sense node followed VDD, because the
+pull-up mirror's gate followed VDD through diode MHA and kept the pull-up on. A
+capacitor from VDD to the sense node does not help, since it only makes the
+sense node follow VDD more closely, and the inverter after it compares against
+VDD. Holding the mirror gate with 1 pF got the time down to 47 ns, but the
+sense node was then held too, through the gate-drain capacitance of the long
+mirror devices, which sit in triode while the supply is good.
+
+Fix: 1 pF (CH) from the mirror gate to VSS, mirror devices of 0.52 um by
+3.5 um instead of 1.35 um by 8 um, narrow sink and reference devices, and an
+inverter with a weak nMOS so that it switches about |VTp| below VDD. BGOOD is
+now below 0.6 V 22 to 25 ns after the fall starts at every corner. Doubling the
+reference current gained only about 4 ns for 3 uA more, so it was left out.
+
+## READY over an unsettled output when VDD is late
+
+With VDDD up and VDD ramped 20 us after EN, the count had already reached N1
+and waited there for BGOOD. BGOOD rose about 1.1 us after VDD, and the clamp
+opened 0.2 us later, before LSHIFT had charged U and the state capacitors.
+READY then followed the fixed 90 clocks, while VOUT needed 10.8 us (typical)
+and 14.2 us (slow) after the release to settle. When READY rose, VOUT was
+4.55 % of full scale off at typical and 41.9 % at slow, against 1 % (runs with
+the sequencer RTL in d_cosim).
+
+Fix: the sequencer counts from the release, when EN, its switched rail and
+BGOOD are all high, and any of them falling resets it asynchronously, so both
+intervals run again after a late or dipping VDD. The `late_vdd` bench now
+gives 0.0094, 0.0070 and 0.0041 % at typical, slow and fast (IP, core
+extracted, sequencer as XSPICE gates).
+
+## Power-down judged on a netlist that is not drawn
+
+The `powerdown` bench simulated a 58-cell Yosys netlist, while the flow's
+final netlist, the one in the GDS, had 75 cells with port buffers, clock
+buffers, delay cells and a tie cell. An `.op` at ff, 125 C put its leakage at
+1.82 uA against 1.55 uA, so the drawn macro would have drawn about 2.26 uA
+against 2 uA while CI passed.
+
+Fix: the benches take the flow's final netlist, the flow buffers no port, and
+a thick-oxide header switches the sequencer's VDDD off while EN is low, with
+thick-oxide gates forcing PD, CLAMP and READY beside the shifters. Power-down
+is now 0.105 uA at fast, 125 C (VDD 0.085 uA, VDDD 0.005 uA settled).
+
+## XSPICE sequencer miscounting beside the kit cells (open)
+
+In `seq_forms`, which runs the kit-cell and XSPICE forms of the sequencer in
+one deck at slow, the XSPICE form opened the clamp at 20.16 us instead of
+13.76 us and raised no READY by 21.1 us, as if it took every other clock
+edge. Alone, the same XSPICE netlist opens the clamp at 13.764 us and raises
+READY at 20.064 us, against the kit cells' 13.762 us. With one toggling kit
+flip-flop on the shared CLK net it counted extra edges instead. Feeding each
+form through its own resistors did not change the side-by-side result, so
+the kit cells do not reach it through the input nets. A hysteresis before the
+bridge (XSPICE's hyst model) hid the toggling case but left the sequencer in
+reset after a supply-dip reset at slow in the IP, and was taken out. The IP's
+benches, which hold no kit cells beside the XSPICE form, give the expected
+67 and 130 edges after each release. Still open.
+
+## XSPICE outputs stalling the time step at fast
+
+At the fast corner the wake-up and supply-dip runs stopped with "timestep too
+small" on the sequencer's CLAMP_N or RDY output at its first edge, once the
+EN gates beside it had taken their final sizes. The XSPICE form drove each
+output as a behavioural source with the Liberty's 0.3 ns ramp.
+
+Fix: the outputs ramp over at least 1 ns and leave through 1 kOhm, about a
+small kit cell's on-resistance. Every corner now runs.
+
+## Clamp closing before READY fell
+
+In the supply-dip bench at typical, the fast-fall detector's reset closed the
+clamp 2.5 ns after DROP rose, while READY, with its 150 fF load, fell 2 ns
+later. The closing clamp moved VOUT by 26 mV, 8.7 % of full scale while READY
+was still high.
+
+Fix: DROP pulls READY down directly, and the gate that drives CLAMPL has weak
+pull-ups and 55 fF to VDDD, so the clamp closes 26 ns (typical) to 68 ns
+(slow) after READY has fallen. VOUT is 0.5 mV off when READY falls.
+
+## READY lifted by a late VDDD ramp
+
+With VDDD ramped late and EN low, READY reached 156 mV (13 % of VDDD) while
+VDDD passed 0.5 V. Below the thresholds nothing drove READY, and the driver's
+n-well, rising with VDDD, lifted it by coupling.
+
+Fix: 55 fF from VDDD to the driver's input holds its pMOS off, and 150 fF on
+READY makes the coupling small. READY now stays below 0.9 % of VDDD.
