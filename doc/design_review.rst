@@ -236,19 +236,19 @@ the E cases from a review of the plan for supply order and power-down.
        41.9 % at slow when READY rose).
      - high
      - EN, the sequencer's rail and BGOOD form an asynchronous reset, and
-       both intervals count from the release. A supply-good detector on a
-       copy of the cell stack trips at 2.57 V (tt), 2.77 V (slow, code 5)
-       and 2.59 to 2.75 V (fast). A fast-fall detector (``vddwatch``) resets
+       both intervals count from the release. A fast-fall detector
+       (``vddwatch``) couples VDD into a comparator in the VDDD domain, resets
        the sequencer and pulls READY down within 7 to 10 ns of a steep VDD
        fall, and the clamp closes only after READY is low. A 100 ns fall
        still moves VOUT by 11 to 13 mV before READY falls (open, see the
-       supply-dip attempts record).
+       supply-dip attempts record). A supply-good detector on a copy of the
+       cell stack was built but taken out: its trip rose from 2.77 V at slow,
+       -40 C to 3.22 V at slow, 125 C, above the 3.0 V supply (open).
      - ``late_vdd``, ``late_vddd`` and ``supply_dips`` at every corner
        (rows ``late_vdd_error``, ``late_vddd_error``,
        ``late_vddd_ready_early``, ``late_vddd_rest``, ``sag_error``,
        ``dip_short_error``, ``dip_long_error``); ``seq_bench`` with the
-       planted fault ``logic_park_n1``; block decks ``bias_supply_good`` and
-       ``vddwatch``.
+       planted fault ``logic_park_n1``; block deck ``vddwatch``.
    * - E3
      - The supply-order benches stopped with the d_cosim time reversal when
        VDD ramped after EN, the kit-cell late-VDD run passed signoff's

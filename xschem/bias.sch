@@ -206,6 +206,18 @@ C {lab_pin.sym} 180 1600 0 0 {name=l117 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 220 1570 0 1 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1600 0 1 {name=l119 sig_type=std_logic lab=VDD}
 T {BGOOD buffer, slow input} 270 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=NB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=l120 sig_type=std_logic lab=BGOOD}
+C {lab_pin.sym} 600 1600 0 0 {name=l121 sig_type=std_logic lab=detect_b}
+C {lab_pin.sym} 640 1630 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 1600 0 1 {name=l123 sig_type=std_logic lab=VSS}
+T {BGOOD driver} 690 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1600 0 0 {name=PB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 1 {name=l124 sig_type=std_logic lab=BGOOD}
+C {lab_pin.sym} 1020 1600 0 0 {name=l125 sig_type=std_logic lab=detect_b}
+C {lab_pin.sym} 1060 1570 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1600 0 1 {name=l127 sig_type=std_logic lab=VDD}
+T {BGOOD driver} 1110 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1600 0 0 {name=MIB0 l=10u w=20.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1570 0 1 {name=l128 sig_type=std_logic lab=IB0}
 C {lab_pin.sym} 1440 1600 0 0 {name=l129 sig_type=std_logic lab=ncopy}
@@ -415,194 +427,3 @@ C {lab_pin.sym} 3240 1600 0 0 {name=lsd0g sig_type=std_logic lab=short0}
 C {lab_pin.sym} 3280 1630 0 1 {name=lsd0s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3280 1600 0 1 {name=lsd0b sig_type=std_logic lab=VSS}
 T {shorts TRIM0 degeneration segment} 3330 1580 0 0 0.2 0.2 {}
-T {Supply-good detector: copies of the cell's E pull-up and loop diode over a code-scaled sink} 4000 -260 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 0 0 0 {name=MHA[3:0] l=3.5u w=0.52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 30 0 1 {name=lh1 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 3980 0 0 0 {name=lh2 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 4020 -30 0 1 {name=lh3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4020 0 0 1 {name=lh4 sig_type=std_logic lab=VDD}
-T {E pull-up copy, W/L 0.6 in all: dense enough that VT and overdrive drift cancel from -40 to 125 C} 4070 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4420 0 0 0 {name=MHB l=5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4440 30 0 1 {name=lh5 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4400 0 0 0 {name=lh6 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4440 -30 0 1 {name=lh7 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 4440 0 0 1 {name=lh8 sig_type=std_logic lab=headroom_top}
-T {M2 copy, well on its source, W/L 0.6 like MHA} 4490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 0 0 0 {name=MHS l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 -30 0 1 {name=lh9 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4820 0 0 0 {name=lh10 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4860 30 0 1 {name=lh11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4860 0 0 1 {name=lh12 sig_type=std_logic lab=VSS}
-T {stack sink, I0/6 each, always on so codes 0 to 3 keep a stack} 4910 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5260 0 0 0 {name=MHS3[4:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 -30 0 1 {name=lh13 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 5240 0 0 0 {name=lh14 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 5280 30 0 1 {name=lh15 sig_type=std_logic lab=headroom_group3}
-C {lab_pin.sym} 5280 0 0 1 {name=lh16 sig_type=std_logic lab=VSS}
-T {TRIM3 sink, 5 rather than 8 so the sink follows 1/I0 from code 8 to 12} 5330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 200 0 0 {name=MHS2[2:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 170 0 1 {name=lh17 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 3980 200 0 0 {name=lh18 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4020 230 0 1 {name=lh19 sig_type=std_logic lab=headroom_group2}
-C {lab_pin.sym} 4020 200 0 1 {name=lh20 sig_type=std_logic lab=VSS}
-T {TRIM2 sink, 3 rather than 4 to hold the slow trip at code 5} 4070 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4420 200 0 0 {name=MHS1[1:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4440 170 0 1 {name=lh21 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4400 200 0 0 {name=lh22 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4440 230 0 1 {name=lh23 sig_type=std_logic lab=headroom_group1}
-C {lab_pin.sym} 4440 200 0 1 {name=lh24 sig_type=std_logic lab=VSS}
-T {TRIM1 sink} 4490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 200 0 0 {name=MHS0 l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 170 0 1 {name=lh25 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4820 200 0 0 {name=lh26 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4860 230 0 1 {name=lh27 sig_type=std_logic lab=headroom_group0}
-C {lab_pin.sym} 4860 200 0 1 {name=lh28 sig_type=std_logic lab=VSS}
-T {TRIM0 sink} 4910 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5260 200 0 0 {name=MHR l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 170 0 1 {name=lh29 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 5240 200 0 0 {name=lh30 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 5280 230 0 1 {name=lh31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5280 200 0 1 {name=lh32 sig_type=std_logic lab=VSS}
-T {sense reference, same count as the stack sink} 5330 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 400 0 0 {name=MHR3[4:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 370 0 1 {name=lh33 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 3980 400 0 0 {name=lh34 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4020 430 0 1 {name=lh35 sig_type=std_logic lab=headroom_group3}
-C {lab_pin.sym} 4020 400 0 1 {name=lh36 sig_type=std_logic lab=VSS}
-T {sense reference for TRIM3} 4070 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4420 400 0 0 {name=MHR2[2:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4440 370 0 1 {name=lh37 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4400 400 0 0 {name=lh38 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4440 430 0 1 {name=lh39 sig_type=std_logic lab=headroom_group2}
-C {lab_pin.sym} 4440 400 0 1 {name=lh40 sig_type=std_logic lab=VSS}
-T {sense reference for TRIM2} 4490 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 400 0 0 {name=MHR1[1:0] l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 370 0 1 {name=lh41 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4820 400 0 0 {name=lh42 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 4860 430 0 1 {name=lh43 sig_type=std_logic lab=headroom_group1}
-C {lab_pin.sym} 4860 400 0 1 {name=lh44 sig_type=std_logic lab=VSS}
-T {sense reference for TRIM1} 4910 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5260 400 0 0 {name=MHR0 l=5.8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 370 0 1 {name=lh45 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 5240 400 0 0 {name=lh46 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 5280 430 0 1 {name=lh47 sig_type=std_logic lab=headroom_group0}
-C {lab_pin.sym} 5280 400 0 1 {name=lh48 sig_type=std_logic lab=VSS}
-T {sense reference for TRIM0} 5330 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 600 0 0 {name=MHT3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 570 0 1 {name=lh49 sig_type=std_logic lab=headroom_group3}
-C {lab_pin.sym} 3980 600 0 0 {name=lh50 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 4020 630 0 1 {name=lh51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4020 600 0 1 {name=lh52 sig_type=std_logic lab=VSS}
-T {code switch, shared by sink and reference so their ratio holds at every code} 4070 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4420 600 0 0 {name=MHT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4440 570 0 1 {name=lh53 sig_type=std_logic lab=headroom_group2}
-C {lab_pin.sym} 4400 600 0 0 {name=lh54 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 4440 630 0 1 {name=lh55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4440 600 0 1 {name=lh56 sig_type=std_logic lab=VSS}
-T {code switch} 4490 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 600 0 0 {name=MHT1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 570 0 1 {name=lh57 sig_type=std_logic lab=headroom_group1}
-C {lab_pin.sym} 4820 600 0 0 {name=lh58 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 4860 630 0 1 {name=lh59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4860 600 0 1 {name=lh60 sig_type=std_logic lab=VSS}
-T {code switch} 4910 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5260 600 0 0 {name=MHT0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 570 0 1 {name=lh61 sig_type=std_logic lab=headroom_group0}
-C {lab_pin.sym} 5240 600 0 0 {name=lh62 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 5280 630 0 1 {name=lh63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5280 600 0 1 {name=lh64 sig_type=std_logic lab=VSS}
-T {code switch} 5330 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 800 0 0 {name=MHM[4:0] l=3.5u w=0.52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 830 0 1 {name=lh65 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 3980 800 0 0 {name=lh66 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 4020 770 0 1 {name=lh67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4020 800 0 1 {name=lh68 sig_type=std_logic lab=VDD}
-T {sense pull-up, 5/4 of the stack: trips when the sink loses 20 %; short gates keep the sense node light} 4070 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4420 800 0 0 {name=MHY l=14u w=0.52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4440 830 0 1 {name=lh69 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4400 800 0 0 {name=lh70 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 4440 770 0 1 {name=lh71 sig_type=std_logic lab=headroom_hyst}
-C {lab_pin.sym} 4440 800 0 1 {name=lh72 sig_type=std_logic lab=VDD}
-T {hysteresis, a quarter unit: 32 to 51 mV} 4490 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4840 800 0 0 {name=MHYS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4860 830 0 1 {name=lh73 sig_type=std_logic lab=headroom_hyst}
-C {lab_pin.sym} 4820 800 0 0 {name=lh74 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 4860 770 0 1 {name=lh75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4860 800 0 1 {name=lh76 sig_type=std_logic lab=VDD}
-T {hysteresis switch, on while the supply is good} 4910 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5260 800 0 0 {name=CH model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 5260 770 0 1 {name=lh77 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 5260 830 0 1 {name=lh78 sig_type=std_logic lab=VSS}
-T {1 pF holds the pull-up gate in a steep VDD fall, so the pull-up quits after about 0.2 V of drop} 5330 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1000 0 0 {name=NH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 970 0 1 {name=lh79 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 3980 1000 0 0 {name=lh80 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4020 1030 0 1 {name=lh81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4020 1000 0 1 {name=lh82 sig_type=std_logic lab=VSS}
-T {headroom inverter, weak nMOS puts the threshold near VDD - |VTp|} 4070 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4420 1000 0 0 {name=PH1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4440 1030 0 1 {name=lh83 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 4400 1000 0 0 {name=lh84 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4440 970 0 1 {name=lh85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4440 1000 0 1 {name=lh86 sig_type=std_logic lab=VDD}
-T {headroom inverter} 4490 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 1000 0 0 {name=NB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 970 0 1 {name=lh87 sig_type=std_logic lab=BGOOD}
-C {lab_pin.sym} 4820 1000 0 0 {name=lh88 sig_type=std_logic lab=detect_b}
-C {lab_pin.sym} 4860 1030 0 1 {name=lh89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4860 1000 0 1 {name=lh90 sig_type=std_logic lab=VSS}
-T {BGOOD driver, NOR of detect_b and headroom_bad} 4910 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5260 1000 0 0 {name=NB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 970 0 1 {name=lh91 sig_type=std_logic lab=BGOOD}
-C {lab_pin.sym} 5240 1000 0 0 {name=lh92 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 5280 1030 0 1 {name=lh93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5280 1000 0 1 {name=lh94 sig_type=std_logic lab=VSS}
-T {BGOOD driver} 5330 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1200 0 0 {name=PB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1230 0 1 {name=lh95 sig_type=std_logic lab=bgood_mid}
-C {lab_pin.sym} 3980 1200 0 0 {name=lh96 sig_type=std_logic lab=detect_b}
-C {lab_pin.sym} 4020 1170 0 1 {name=lh97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4020 1200 0 1 {name=lh98 sig_type=std_logic lab=VDD}
-T {BGOOD driver} 4070 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4420 1200 0 0 {name=PB3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4440 1230 0 1 {name=lh99 sig_type=std_logic lab=BGOOD}
-C {lab_pin.sym} 4400 1200 0 0 {name=lh100 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 4440 1170 0 1 {name=lh101 sig_type=std_logic lab=bgood_mid}
-C {lab_pin.sym} 4440 1200 0 1 {name=lh102 sig_type=std_logic lab=VDD}
-T {BGOOD driver} 4490 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4840 1200 0 0 {name=NP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 1170 0 1 {name=lh103 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4820 1200 0 0 {name=lh104 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 4860 1230 0 1 {name=lh105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4860 1200 0 1 {name=lh106 sig_type=std_logic lab=VSS}
-T {holds headroom_bad high in power-down} 4910 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5260 1200 0 0 {name=PP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5280 1230 0 1 {name=lh107 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 5240 1200 0 0 {name=lh108 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 5280 1170 0 1 {name=lh109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5280 1200 0 1 {name=lh110 sig_type=std_logic lab=VDD}
-T {parks the stack diodes at VDD, so the pull-up carries nothing} 5330 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1400 0 0 {name=W9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4000 1370 0 1 {name=lh111 sig_type=std_logic lab=headroom_top}
-C {lab_pin.sym} 4000 1430 0 1 {name=lh112 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4070 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4420 1400 0 0 {name=W10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4420 1370 0 1 {name=lh113 sig_type=std_logic lab=headroom_mid}
-C {lab_pin.sym} 4420 1430 0 1 {name=lh114 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4490 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4840 1400 0 0 {name=W11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4840 1370 0 1 {name=lh115 sig_type=std_logic lab=headroom_sense}
-C {lab_pin.sym} 4840 1430 0 1 {name=lh116 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4910 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5260 1400 0 0 {name=W12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5260 1370 0 1 {name=lh117 sig_type=std_logic lab=headroom_bad}
-C {lab_pin.sym} 5260 1430 0 1 {name=lh118 sig_type=std_logic lab=VSS}
-T {wire load estimate} 5330 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 1600 0 0 {name=W13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4000 1570 0 1 {name=lh119 sig_type=std_logic lab=headroom_hyst}
-C {lab_pin.sym} 4000 1630 0 1 {name=lh120 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4070 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4420 1600 0 0 {name=W14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4420 1570 0 1 {name=lh121 sig_type=std_logic lab=bgood_mid}
-C {lab_pin.sym} 4420 1630 0 1 {name=lh122 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4490 1580 0 0 0.2 0.2 {}

@@ -54,9 +54,9 @@ VCM clips the output low instead of tripping the boost against the loop.
 After EN rises, the bias starts at once and a thick-oxide header powers the
 sequencer. Once EN, the sequencer's rail and BGOOD are all high, the clamp on
 both state nodes opens after 67 clock cycles and READY rises 63 cycles later.
-BGOOD falls when the bias or VDD's headroom is lost, and any drop of EN, the
-rail or BGOOD resets the sequencer at once, so READY falls and both intervals
-run again. The supplies may come up in any order.
+BGOOD falls when the bias is lost, a fast-fall detector on VDD (`vddwatch`)
+flags a steep VDD drop, and any of these or EN resets the sequencer at once,
+so READY falls and both intervals run again. The supplies may come up in any order.
 
 ## Results
 

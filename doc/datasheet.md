@@ -67,15 +67,14 @@ and works through this table.
 
 BGOOD passes a two-stage synchroniser and the outputs are registered, so the
 clamp opens 67 clock edges after the release (6.7 us at 10 MHz) and READY
-rises 63 edges after the clamp (6.3 us). BGOOD goes high once the bias carries
-half its current and VDD has the headroom that the filter core needs, about
-0.7 us after EN in a normal wake-up, so READY rises about 13.7 us after EN.
+rises 63 edges after the clamp (6.3 us). BGOOD goes high once the bias carries half its current, about 0.7 us after
+EN in a normal wake-up, so READY rises about 14.4 us after EN.
 
 EN, BGOOD and the sequencer's rail together form an asynchronous reset. A drop
 of any of them, however short, closes the clamp and drops READY within a few
 nanoseconds, and both intervals run again from the next release. A late VDD,
-a slow bias start, a VDD dip or a sag below the headroom level therefore only
-delay READY, and READY is never high over an output that has not settled.
+a slow bias start or a VDD fall of 0.6 V per us or faster therefore only
+delays READY. A slow sag below the core's headroom is not flagged yet.
 The ADC should treat READY low as "do not convert".
 
 The sequencer's testbench (`seq_bench`) checks every output against a

@@ -455,6 +455,20 @@ inverter with a weak nMOS so that it switches about |VTp| below VDD. BGOOD is
 now below 0.6 V 22 to 25 ns after the fall starts at every corner. Doubling the
 reference current gained only about 4 ns for 3 uA more, so it was left out.
 
+## Supply-good trip above the supply when slow and hot (open)
+
+The closing CI run's `thd_headroom` case (slow, 125 C, 3.0 V, code 5) never
+raised READY. The supply-good detector's trip, 2.77 V at slow and -40 C,
+rises with temperature to 3.22 V at slow and 125 C (2.77 V at typical and
+125 C against 2.57 V at 27 C), because the stack's current grows as I0 does
+when hot and its overdrive outweighs the fall of VT. The corner runs of the
+detector had covered slow only cold and fast only hot.
+
+Fix, not built yet: the detector is taken out of the bias, so BGOOD follows
+the bias current alone again. A stack that holds its trip over temperature
+needs its overdrive small against VT, and its trip must be run at both ends
+of the temperature range at every process corner.
+
 ## READY over an unsettled output when VDD is late
 
 With VDDD up and VDD ramped 20 us after EN, the count had already reached N1

@@ -45,6 +45,11 @@ and 55 fF on CLAMPL. At the sag's trip VOUT is 0.5 mV off when READY falls.
 
 The sag row is met. The dip rows are missed and stay in `signoff/pending`.
 
+After this attempt the supply-good detector was taken out of the bias again,
+because its trip rose to 3.22 V at slow, 125 C, where BGOOD then never rose.
+The sag and the dips were flagged by `vddwatch` in every run above, so the
+figures stand for the design without it (the closing CI run repeats them).
+
 ## Analysis
 
 On a 100 ns fall from 3.3 V, VDD drops 33 mV a nanosecond, and VOUT follows
