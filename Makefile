@@ -76,11 +76,11 @@ $(SEQ) $(SEQ_CELLS) &: $(SEQ_FINAL) flow/netlist.py
 	  --out sequencer=$(SEQ) --out sequencer_cells=$(SEQ_CELLS)
 
 # XSPICE digital primitives with the Liberty delays of the three supply corners. The
-# outputs ramp over at least 1 ns, because the Liberty's 0.3 ns ramps from a behavioural
+# outputs ramp over at least 2 ns, because the Liberty's 0.3 ns ramps from a behavioural
 # source stalled ngspice's time step at the fast corner.
 $(SEQ_XSPICE): $(SEQ_FINAL) flow/xspice.py flow/liberty.py flow/netlist.py
 	$(PYTHON) flow/xspice.py $(SEQ_FINAL) --library $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
-	  --order $(SEQ_RESULTS)/1_2_yosys.v $(KIT_LIBERTY:%=--liberty %) --min-ramp 1e-9 --out $@
+	  --order $(SEQ_RESULTS)/1_2_yosys.v $(KIT_LIBERTY:%=--liberty %) --min-ramp 2e-9 --out $@
 
 # the Verilog-A model, compiled for ngspice
 model: $(MODEL)

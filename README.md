@@ -187,11 +187,13 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 |---|---|
 | one `offset` sample (operating point with gmin stepping) | about 6 s of CPU; 90 samples at three corners took 9.9 CPU-minutes |
 | one `trim` sample at typical (the mid code, the two neighbours of the predicted code and the chosen code, each set by alterparam and reset) | 6.6 s of CPU alone (37 s for the earlier deck that swept all 16 codes twice); 17 s at the fast corner |
-| one `supply` run (4 us of the kit-cell sequencer with VDD off, then 62 us of signal) | 11.5 min of CPU |
-| one `powerdown` run (kit cells, 10 us) | about 17 min of CPU alone; 25 CPU-minutes and 28 min of wall time with eight other runs on the machine |
-| one `thd` run, sequencer as its RTL in d_cosim | about 4 min of CPU |
-| one `overload` run (78 us, sequencer in d_cosim) | about 2 min of CPU |
-| one `wakeup` run at typical, sequencer as its RTL in d_cosim | 52 s |
+| one `supply` run (3 us of the kit-cell sequencer with VDD off, then 62 us of signal) | about 11 min of CPU alone |
+| one `powerdown` run (64 us, XSPICE sequencer in the IP and a kit-cell copy clocked for the last 14 us) | about 8 min of CPU alone (15 min with the copy clocked throughout) |
+| one `thd` run, XSPICE sequencer | about 4 to 6 min of CPU |
+| one `overload` run (78 us, XSPICE sequencer) | about 3 min of CPU |
+| one `supply_dips` run (80 us) | about 4.5 min of CPU |
+| one `late_vdd` or `late_vddd` run | about 2 min of CPU |
+| one `wakeup` run, XSPICE sequencer | about 1.6 min of CPU |
 | one `model` run (block sweeps of the signal path, core, LSHIFT and OUTBUF, the fit and the model's AC and transient) | about 50 s of CPU a corner |
 | `seq_bench` (testbench and reset test in Icarus) | about 1 s |
 | `seq_flow` (OpenROAD-flow-scripts on one core, then two timing sessions) | about 1 min of wall and CPU time |

@@ -520,8 +520,9 @@ small" on the sequencer's CLAMP_N or RDY output at its first edge, once the
 EN gates beside it had taken their final sizes. The XSPICE form drove each
 output as a behavioural source with the Liberty's 0.3 ns ramp.
 
-Fix: the outputs ramp over at least 1 ns and leave through 1 kOhm, about a
-small kit cell's on-resistance. Every corner now runs.
+Fix: the outputs ramp over at least 2 ns and leave through 1 kOhm, about a
+small kit cell's on-resistance. A 1 ns floor still stalled the late-VDDD run
+at fast; 10 kOhm or a 1 TOhm shunt on every node did not help there.
 
 ## Clamp closing before READY fell
 
