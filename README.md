@@ -200,7 +200,7 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 | `make thd-sweep` (model sweeps, three transistor `thd` points at tt) | about 15 min on three cores; `signoff sim` also runs the other THD rows' conditions at each point |
 | `make all` (netlists, sequencer, layout, model, operating-point guess) | about 1 min, most of it the guess's power-up transient |
 | `make crossings` (outside CI) | 27 min on eight cores, 167 CPU-minutes |
-| whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 31 min 21 s real and 120.8 CPU-minutes user on eight cores (`time .ci/run` in a fresh sibling clone with an empty HOME and nothing else running); its `spec` check took 1768 s, and its longest run is the kit-cell `powerdown` at about 22 min. The 30-minute aim is missed by 1.4 minutes; the 150 CPU-minute budget is met |
+| whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 21 min 15 s real and 130.2 CPU-minutes user on eight cores (`time .ci/run` in a fresh sibling clone with an empty HOME and nothing else running); the 25-minute aim is met, the 120 CPU-minute aim is missed by about 10 minutes |
 
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than
