@@ -22,12 +22,19 @@ let t_long = 57u
 alter @vdd[pwl] = [ 0 0 1u $&vdd_level 18u $&vdd_level 19u $&vsag 24u $&vsag 25u $&vdd_level 41u $&vdd_level 41.1u 0 41.2u 0 41.3u $&vdd_level 57u $&vdd_level 57.1u 0 62.1u 0 62.2u $&vdd_level ]
 tran 20n $&tstop 0 50n uic
 
-* settled output over the last 2 us
+* settled output over the last 2 us, and each event's own reference: the
+* output over the 1 us before it, with the input held since 17 us
 let tfinal = tstop - 2u
 meas tran vfinal avg v(vout) from=$&tfinal to=$&tstop
 meas tran vfinal_max max v(vout) from=$&tfinal to=$&tstop
 meas tran vfinal_min min v(vout) from=$&tfinal to=$&tstop
 meas tran vddd_level avg v(vddd) from=$&tfinal to=$&tstop
+let t_before = t_sag - 1u
+meas tran vref_sag avg v(vout) from=$&t_before to=$&t_sag
+let t_before = t_short - 1u
+meas tran vref_short avg v(vout) from=$&t_before to=$&t_short
+let t_before = t_long - 1u
+meas tran vref_long avg v(vout) from=$&t_before to=$&t_long
 let final_pp_mv = 1000*(vfinal_max - vfinal_min)
 let steady = final_pp_mv lt 1
 let vddd_half = 0.5*vddd_level
@@ -35,15 +42,17 @@ echo "final_pp_mv = $&final_pp_mv"
 
 * output error while READY is high, in each event's window
 let ready_high = v(ready) gt vddd_half
-let error_ready = 100*abs(v(vout) - vfinal)*ready_high/0.3
+let error_sag = 100*abs(v(vout) - vref_sag)*ready_high/0.3
+let error_short = 100*abs(v(vout) - vref_short)*ready_high/0.3
+let error_long = 100*abs(v(vout) - vref_long)*ready_high/0.3
 meas tran ready_short find v(ready) at=$&t_short
 meas tran ready_long find v(ready) at=$&t_long
 meas tran ready_sag find v(ready) at=$&t_sag
 meas tran ready_end find v(ready) at=$&tfinal
-meas tran err_wake max error_ready from=0 to=$&t_sag
-meas tran err_sag max error_ready from=$&t_sag to=$&t_short
-meas tran err_short max error_ready from=$&t_short to=$&t_long
-meas tran err_long max error_ready from=$&t_long to=$&tstop
+meas tran err_wake max error_sag from=0 to=$&t_sag
+meas tran err_sag max error_sag from=$&t_sag to=$&t_short
+meas tran err_short max error_short from=$&t_short to=$&t_long
+meas tran err_long max error_long from=$&t_long to=$&tstop
 
 * READY's fall after each event starts, and its return, as the first such
 * time or 1 s when there is none
@@ -55,16 +64,25 @@ let back_short = vecmin(time + 1 - (1 - low)*(time gt drop_short))
 let back_long = vecmin(time + 1 - (1 - low)*(time gt drop_long))
 let back_sag = vecmin(time + 1 - (1 - low)*(time gt drop_sag))
 
-* every event must start from READY high, and the run must end settled with READY high
-let ready_before = ready_short gt vddd_half and ready_long gt vddd_half and ready_sag gt vddd_half
-let ready_after = ready_end gt vddd_half
-if steady and ready_before and ready_after
+* Each event's figure stands only when READY was high as it started and came
+* back before the next one; the last must also end settled with READY high.
+if ready_sag gt vddd_half
   echo "wake_error_pct = $&err_wake"
-  echo "dip_short_error_pct = $&err_short"
-  echo "dip_long_error_pct = $&err_long"
+end
+if ready_sag gt vddd_half and back_sag lt t_short
   echo "sag_error_pct = $&err_sag"
 else
-  echo "missing: READY $&ready_short $&ready_long $&ready_sag $&ready_end V before each event and at the end, final window $&final_pp_mv mV"
+  echo "sag: READY $&ready_sag V at its start, back at $&back_sag s"
+end
+if ready_short gt vddd_half and back_short lt t_long
+  echo "dip_short_error_pct = $&err_short"
+else
+  echo "short dip: READY $&ready_short V at its start, back at $&back_short s"
+end
+if ready_long gt vddd_half and ready_end gt vddd_half and steady
+  echo "dip_long_error_pct = $&err_long"
+else
+  echo "long dip: READY $&ready_long V at its start and $&ready_end V at the end, final window $&final_pp_mv mV"
 end
 if drop_short lt t_long
   let drop_short_ns = 1e9*(drop_short - t_short)

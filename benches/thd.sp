@@ -2,12 +2,18 @@
 .param tramp=1u ten=2u toff=1 code=8 amp=0.15
 .include benches/harness.inc
 .include build/seq/sequencer_xspice.spice
-VSIG vins vcmb DC 0 SIN(0 {amp} 20k 22u)
+* The sine starts at 12 us, after the clamp opens (8.1 to 8.3 us in the wakeup
+* runs), and its last period, 22 to 72 us, is read: 10 us after the start,
+* about nine time constants of the filter's poles. At typical, the 172 us
+* deck this replaced (two periods from 72 us) gave -48.1884 dB in a clean-clone
+* CI run, and a 122 us run of this deck gave -48.1884 dB from its last two
+* periods and -48.1885 dB from its last period alone.
+VSIG vins vcmb DC 0 SIN(0 {amp} 20k 12u)
 .option method=gear reltol=1e-4
 .save v(vout) v(ready)
 
 .control
-tran 20n 172u 0 50n uic
+tran 20n 72u 0 50n uic
 meas tran ready_at when v(ready)=0.6 rise=1
 if ready_at lt 21u
   write thd.raw v(vout)

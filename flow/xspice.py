@@ -188,7 +188,10 @@ def node_namer():
     return name
 
 
-def convert(netlist, libraries, input_slew=INPUT_SLEW_NS, port_load=PORT_LOAD_PF):
+def convert(netlist, libraries, input_slew=INPUT_SLEW_NS, port_load=PORT_LOAD_PF, min_ramp=0.0):
+    """min_ramp (s) is the shortest output ramp; the driver of a port gives up half of the
+    floored ramp, down to XSPICE's least delay, so a floor above twice the driver's delay
+    leaves that port's crossing late by the difference."""
     corners = sorted(libraries, key=lambda library: library.voltage)
     if len({library.voltage for library in corners}) != len(corners):
         raise ConversionError("two Liberty files have the same voltage")
@@ -270,6 +273,9 @@ def convert(netlist, libraries, input_slew=INPUT_SLEW_NS, port_load=PORT_LOAD_PF
         slews.append(slew)
 
     # output bridges: the ramp starts at the event, so the driver's delay gives up half of it
+    def ramp(transition_ns):
+        return max(min_ramp, transition_ns / RAMP_SHARE * 1e-9)
+
     outputs = []
     shift = {}
     for port, direction, net in netlist.ports:
@@ -287,10 +293,10 @@ def convert(netlist, libraries, input_slew=INPUT_SLEW_NS, port_load=PORT_LOAD_PF
                 fall = view.delay(pin, types, "fall_transition", slew_of, loads[index][net])
                 if rise is None or fall is None:
                     raise ConversionError(f"output {port}: {cell.kind} {pin} has no transition tables")
-                ramps.append((rise / RAMP_SHARE * 1e-9, fall / RAMP_SHARE * 1e-9))
+                ramps.append((ramp(rise), ramp(fall)))
             shift[net] = [(rise / 2, fall / 2) for rise, fall in ramps]
         else:
-            ramps = [(input_slew / RAMP_SHARE * 1e-9,) * 2 for _ in corners]
+            ramps = [(ramp(input_slew),) * 2 for _ in corners]
         outputs.append((port, node(net), [rise for rise, _ in ramps], [fall for _, fall in ramps]))
 
     primitives = []
@@ -473,13 +479,6 @@ def value(numbers):
     return "{" + " + ".join(f"w{index}*{number:.4e}" for index, number in enumerate(numbers)) + "}"
 
 
-def floored(numbers, min_ramp):
-    text = value(numbers)
-    if min_ramp <= 0:
-        return text
-    return "{max(" + f"{min_ramp:.0e}" + ", " + text.strip("{}") + ")}"
-
-
 def port(connection):
     if connection is None:
         return "NULL"
@@ -487,7 +486,7 @@ def port(connection):
     return ("~" if inverted else "") + name
 
 
-def write(design, source="", min_ramp=0.0):
+def write(design, source=""):
     lines = [f"* {design.name}: XSPICE digital primitives{' of ' + source if source else ''}"]
     lines.append("* delays from " + ", ".join(f"{library.name} (w{index})" for index, library in enumerate(design.corners)))
     for name, kind, why in design.skipped:
@@ -528,7 +527,7 @@ def write(design, source="", min_ramp=0.0):
     lines.append("* outputs follow the VDDD pin")
     for name, node, rise, fall in design.outputs:
         lines.append(f"AOUT{name} [{node}] [{name.lower()}_level] output_{name.lower()}")
-        lines.append(f".model output_{name.lower()} dac_bridge(out_low=0 out_high=1 t_rise={floored(rise, min_ramp)} t_fall={floored(fall, min_ramp)})")
+        lines.append(f".model output_{name.lower()} dac_bridge(out_low=0 out_high=1 t_rise={value(rise)} t_fall={value(fall)})")
         lines.append(f"B{name} {name.lower()}_drive VSS V=v({name.lower()}_level)*v(VDDD,VSS)")
         lines.append(f"R{name} {name.lower()}_drive {name} 1k")
     lines.append(f".ends {design.name}")
@@ -612,9 +611,9 @@ def main():
             libraries.append(Library(path))
         except LibertyError as error:
             raise ConversionError(str(error)) from None
-    design = convert(netlist, libraries, args.input_slew, args.port_load)
+    design = convert(netlist, libraries, args.input_slew, args.port_load, args.min_ramp)
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(write(design, args.verilog.name, args.min_ramp))
+    args.out.write_text(write(design, args.verilog.name))
     print(f"xspice: {len(netlist.cells) - len(design.skipped)} cells as {len(design.primitives)} primitives,"
           f" {len(design.skipped)} left out; delays of {', '.join(f'{lib.voltage:g} V' for lib in design.corners)}",
           file=sys.stderr)

@@ -44,7 +44,7 @@ def transistor_point(corner, mvpp, reuse=False):
     if not raw.is_file():
         raise SystemExit(f"thd at {mvpp} mVpp wrote no {raw}")
     plot = read_raw(raw)[0]
-    return thd(plot.scale, plot.vector("v(vout)").real, 20e3, periods=2).thd_db
+    return thd(plot.scale, plot.vector("v(vout)").real, 20e3, periods=1).thd_db
 
 
 def main():
@@ -83,7 +83,7 @@ def main():
         "",
         f"Model: the Verilog-A model with its parameters from the model bench's block sweeps at the "
         f"`{args.corner}` corner, on the extracted core. Transistors: the `thd` bench at the same corner, "
-        f"mid trim code, on the extracted core. THD is harmonics 2 to 10 over the last two periods.",
+        f"mid trim code, on the extracted core. THD is harmonics 2 to 10 over the last period.",
         "",
         "## At 20 kHz",
         "",

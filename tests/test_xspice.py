@@ -241,10 +241,21 @@ def test_ngspice_edges_match_the_liberty(tmp_path):
     assert float(figures["q_reset_ns"]) == pytest.approx(Q_RESET, abs=0.003)
 
 
-def test_a_ramp_floor_wraps_each_output_ramp():
-    text = xspice.write(design(), min_ramp=1e-9)
-    ramps = re.findall(r"dac_bridge\(out_low=0 out_high=1 t_rise=(\{[^}]*\}) t_fall=(\{[^}]*\})\)", text)
-    assert ramps
-    for rise, fall in ramps:
-        assert rise.startswith("{max(1e-09, ") and fall.startswith("{max(1e-09, ")
-    assert "max(" not in xspice.write(design())
+def test_a_ramp_floor_sets_each_output_ramp_and_its_drivers_share():
+    # a floor of 0.15 ns lifts Y's fall ramp (0.112 ns) and Z's rise ramp (0.128 ns) only
+    tiny, _ = netlist.read(CASES / "xspice_tiny.v", CELLS, "tiny", CASES / "xspice_tiny_order.v")
+    converted = xspice.convert(tiny, [liberty.Library(TYPICAL)], INPUT_SLEW, PORT_LOAD, min_ramp=0.15e-9)
+    outputs = {name: (rise[0] * 1e9, fall[0] * 1e9) for name, _, rise, fall in converted.outputs}
+    for name, ramps, delays in (("Y", Y_RAMPS, Y_DELAYS), ("Z", Z_RAMPS, Z_DELAYS)):
+        floored = tuple(max(0.15, value) for value in ramps)
+        assert outputs[name] == pytest.approx(floored, rel=1e-3)
+        gate = driver(converted, f"d_{name.lower()}")
+        assert ns(gate, "rise_delay") == pytest.approx(delays[0] - floored[0] / 2, rel=1e-3)
+        assert ns(gate, "fall_delay") == pytest.approx(delays[1] - floored[1] / 2, rel=1e-3)
+    assert outputs["Y"][0] == pytest.approx(Y_RAMPS[0], rel=1e-3)
+    assert outputs["Y"][1] == pytest.approx(0.15, rel=1e-3)
+    assert outputs["Z"][0] == pytest.approx(0.15, rel=1e-3)
+    # a floor above twice a driver's delay leaves it at XSPICE's least delay
+    converted = xspice.convert(tiny, [liberty.Library(TYPICAL)], INPUT_SLEW, PORT_LOAD, min_ramp=2e-9)
+    gate = driver(converted, "d_y")
+    assert gate.delays["rise_delay"][0] == xspice.TINY and gate.delays["fall_delay"][0] == xspice.TINY

@@ -189,7 +189,7 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 | one `trim` sample at typical (the mid code, the two neighbours of the predicted code and the chosen code, each set by alterparam and reset) | 6.6 s of CPU alone (37 s for the earlier deck that swept all 16 codes twice); 17 s at the fast corner |
 | one `supply` run (3 us of the kit-cell sequencer with VDD off, then 62 us of signal) | about 11 min of CPU alone |
 | one `powerdown` run (64 us, XSPICE sequencer in the IP and a kit-cell copy clocked for the last 14 us) | about 8 min of CPU alone (15 min with the copy clocked throughout) |
-| one `thd` run, XSPICE sequencer | about 4 to 6 min of CPU |
+| one `thd` run (72 us, XSPICE sequencer, the last 20 kHz period read) | about 3.5 min of CPU at typical (5.5 min for the earlier 122 us deck) |
 | one `overload` run (78 us, XSPICE sequencer) | about 3 min of CPU |
 | one `supply_dips` run (80 us) | about 4.5 min of CPU |
 | one `late_vdd` or `late_vddd` run | about 2 min of CPU |
@@ -210,3 +210,10 @@ same final netlist as XSPICE digital gates whose delays come from the kit's
 Liberty at the corner's VDDD, and the small-signal ones use the woken state
 built from kit inverters. Each deck's title line names the form it uses.
 `benches/blocks/seq_forms.sp` runs both forms side by side (outside CI).
+The XSPICE form's CLAMP_N and READY ramp over 2 ns (shorter ramps stalled the
+time step at fast); the gate driving each gives up half of that ramp down to
+XSPICE's 1 ps least delay, so those outputs cross VDDD/2 up to 0.26 ns (at
+1.32 V) later than the Liberty's delay of the AND2 that drives each. In the supply-dip run at typical the
+XSPICE form stays in reset after the 100 ns dip (`doc/failures.md`, "XSPICE
+sequencer stuck after a supply-dip reset at typical"), so that run gives the
+sag's figure and none for the two dips.

@@ -543,3 +543,27 @@ n-well, rising with VDDD, lifted it by coupling.
 
 Fix: 55 fF from VDDD to the driver's input holds its pMOS off, and 150 fF on
 READY makes the coupling small. READY now stays below 0.9 % of VDDD.
+
+## XSPICE sequencer stuck after a supply-dip reset at typical (open)
+
+In the supply-dip bench at typical, READY never came back after the 100 ns
+dip, and the bench printed no figure for any event, the sag included. An
+event dump of the XSPICE sequencer (a development run with `eprvcd`) shows
+the reset clearing the count at 41.0079 us, count[6] falling 5 ps before
+count[5], and the NAND2B `_29_` (inputs count[6] inverted and count[5])
+then settling at 0 although both inputs ask for 1. Its rise delay (72 ps) is
+shorter than its fall delay (84 ps), so the fall that count[6] started
+should have been overtaken by the rise that count[5] started; it was not,
+count[5] could never be set again, and the count wrapped below N1 for
+ever. The same CLK, EN and BGOOD waveforms, taken from that run and played
+into the sequencer alone, give the expected clamp release and READY at
+55.16 us; a diode struck by a 1 ps step beside it, to force rejected time
+steps, did not bring the fault back, and the gates' `inertial_delay` did
+not remove it in the IP. The cause inside ngspice's mixed-mode event
+handling is not found.
+
+Fix so far: the supply-dip bench prints each event's figure on its own,
+with its own reference (the output over the 1 us before it), when READY was
+high as the event began and came back before the next one. The sag now has
+its figure at typical (0.31 %); the two dips, which are not met at any
+corner, have none there.
