@@ -9,6 +9,11 @@ VSIG vins vcmb DC 0 PWL(0 0 {tlow} 0 {tlow+20n} -0.6 {tlow+tover} -0.6 {tlow+tov
 .save v(vout) v(ready) v(xdut.u)
 
 .control
+* The clock stops after 220 cycles (22 us), once READY is high. Past the
+* count it reaches only the sequencer's XSPICE gates, which load nothing
+* analog here, and each of its edges costs the solver several time points.
+let vddd_level = @vddd[dc]
+alter @vclks[pulse] = [ 0 $&vddd_level 0 20n 20n 30n 100n 220 ]
 tran 20n 78u 0 20n uic
 let tlow = 24u
 let thigh = 51u

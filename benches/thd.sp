@@ -13,6 +13,11 @@ VSIG vins vcmb DC 0 SIN(0 {amp} 20k 12u)
 .save v(vout) v(ready)
 
 .control
+* The clock stops after 220 cycles (22 us), once READY is high. Past the
+* count it reaches only the sequencer's XSPICE gates, which load nothing
+* analog here, and each of its edges costs the solver several time points.
+let vddd_level = @vddd[dc]
+alter @vclks[pulse] = [ 0 $&vddd_level 0 20n 20n 30n 100n 220 ]
 tran 20n 72u 0 50n uic
 meas tran ready_at when v(ready)=0.6 rise=1
 if ready_at lt 21u

@@ -189,8 +189,8 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 | one `trim` sample at typical (the mid code, the two neighbours of the predicted code and the chosen code, each set by alterparam and reset) | 6.6 s of CPU alone (37 s for the earlier deck that swept all 16 codes twice); 17 s at the fast corner |
 | one `supply` run (3 us of the kit-cell sequencer with VDD off, then 62 us of signal) | about 11 min of CPU alone |
 | one `powerdown` run (64 us, XSPICE sequencer in the IP and a kit-cell copy clocked for the last 14 us) | about 8 min of CPU alone (15 min with the copy clocked throughout) |
-| one `thd` run (72 us, XSPICE sequencer, the last 20 kHz period read) | about 3.5 min of CPU at typical (5.5 min for the earlier 122 us deck) |
-| one `overload` run (78 us, XSPICE sequencer) | about 3 min of CPU |
+| one `thd` run (72 us, XSPICE sequencer, the clock stopped at 22 us, the last 20 kHz period read) | 1.7 min at typical with three other runs beside it (5.5 min for the earlier 122 us deck with the clock running) |
+| one `overload` run (78 us, XSPICE sequencer, the clock stopped at 22 us) | 2.4 min at typical with three other runs beside it (about 3.9 min with the clock running) |
 | one `supply_dips` run (80 us) | about 4.5 min of CPU |
 | one `late_vdd` or `late_vddd` run | about 2 min of CPU |
 | one `wakeup` run, XSPICE sequencer | about 1.6 min of CPU |
