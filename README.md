@@ -115,7 +115,7 @@ The design's own rows, all met but the two dip rows:
 | `wakeup_release`, clamp released after EN | 20 us | 8.06, 8.26, 8.06 us | `wakeup` |
 | `late_vdd_error`, VDD 20 us after EN | 1 % | 0.0093, 0.0070, 0.0040 % | `late_vdd` |
 | `late_vddd_error`, `late_vddd_ready_early`, `late_vddd_rest`, VDDD late | 1 %, 10 %, 90 % | 0.0093 % at most, 0.87 % at most, 100 % | `late_vddd` |
-| `sag_error`, VDD to 2.7 V for 5 us after READY | 1 % | 0.32, 0.19, 0.44 % | `supply_dips` |
+| `sag_error`, VDD to 2.7 V for 5 us after READY | 1 % | 0.31, 0.19, 0.44 % | `supply_dips` |
 | `dip_short_error` and `dip_long_error`, VDD to 0 V for 100 ns and 5 us | 1 % | 3.6 to 4.5 %, missed (pending) | `supply_dips` |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
@@ -213,7 +213,8 @@ built from kit inverters. Each deck's title line names the form it uses.
 The XSPICE form's CLAMP_N and READY ramp over 2 ns (shorter ramps stalled the
 time step at fast); the gate driving each gives up half of that ramp down to
 XSPICE's 1 ps least delay, so those outputs cross VDDD/2 up to 0.26 ns (at
-1.32 V) later than the Liberty's delay of the AND2 that drives each. In the supply-dip run at typical the
-XSPICE form stays in reset after the 100 ns dip (`doc/failures.md`, "XSPICE
-sequencer stuck after a supply-dip reset at typical"), so that run gives the
-sag's figure and none for the two dips.
+1.32 V) later than the Liberty's delay of the AND2 that drives each. One
+supply-dip run at typical, with the netlist made before that change, kept
+its count below N1 after the 100 ns dip (`doc/failures.md`, "XSPICE sequencer
+stuck after a supply-dip reset at typical"). The supply-dip bench therefore
+prints each event's figure on its own.

@@ -160,9 +160,9 @@ finished design at each corner, made before the closing CI run.
 | late_vddd_error, VDDD late with EN low | 1 % | 0.0093, 0.0070, 0.0040 % | IP, core extracted | `late_vddd`, signoff sim |
 | late_vddd_ready_early, READY before the output settles | 10 % of VDDD | 0.72, 0.87, 0.44 % | IP, core extracted | `late_vddd`, signoff sim |
 | late_vddd_rest, PD and CLAMP while VDDD is absent | at least 90 % of VDD | 100 % at every corner | IP, core extracted | `late_vddd`, signoff sim |
-| sag_error, VDD to 2.7 V for 5 us after READY | 1 % | 0.32, 0.19, 0.44 % | IP, core extracted | `supply_dips`, signoff sim |
-| dip_short_error, VDD to 0 V for 100 ns after READY | 1 % | 3.72, 4.46, 3.62 %, missed | IP, core extracted | `supply_dips`, signoff sim |
-| dip_long_error, VDD to 0 V for 5 us after READY | 1 % | 3.72, 4.47, 3.62 %, missed | IP, core extracted | `supply_dips`, signoff sim |
+| sag_error, VDD to 2.7 V for 5 us after READY | 1 % | 0.31, 0.19, 0.44 % | IP, core extracted | `supply_dips`, clean-clone CI run |
+| dip_short_error, VDD to 0 V for 100 ns after READY | 1 % | 3.69, 4.46, 3.60 %, missed | IP, core extracted | `supply_dips`, clean-clone CI run |
+| dip_long_error, VDD to 0 V for 5 us after READY | 1 % | 3.69, 4.46, 3.60 %, missed | IP, core extracted | `supply_dips`, clean-clone CI run |
 | thd_headroom, slow, 125 C, 3.0 V, code 5 | -40 dB | -56.7 dB | IP, core extracted | `thd` |
 | thd_fast_low_supply, fast, 125 C, 3.0 V, code 12 | -40 dB | -48.4 dB | IP, core extracted | `thd` |
 | eloop_damping, each cell's E loop | 0.4 | 0.70, 0.72, 0.68 | IP, core extracted | `eloop` |
@@ -230,8 +230,8 @@ settled value while READY is high, as a share of the 300 mVpp full scale.
 |---|---|---|
 | VDDD and EN up, VDD ramped 20 us after EN (`late_vdd`) | BGOOD rises 1.1 to 1.4 us after VDD, and READY follows the whole settling interval | 0.0093, 0.0070, 0.0040 % |
 | VDD up, VDDD ramped 8 us later with EN low, EN 1 us after VDDD (`late_vddd`) | PD and CLAMP rest asserted, READY stays below 0.9 % of VDDD until the output settles | 0.0093, 0.0070, 0.0040 % |
-| VDD down to 2.7 V for 5 us after READY, 1 us edges (`supply_dips`) | READY falls 150 to 270 ns into the sag and rises again 18 to 19 us after its start | 0.32, 0.19, 0.44 % |
-| VDD to 0 V for 100 ns or 5 us after READY, 100 ns edges (`supply_dips`) | READY falls 7 to 9 ns into the fall, and rises 14 us (100 ns dip) or 20 us (5 us dip) after it | 3.6 to 4.5 %, missed |
+| VDD down to 2.7 V for 5 us after READY, 1 us edges (`supply_dips`) | READY falls 150 to 270 ns into the sag and rises again 17.6 to 18.0 us after its start | 0.31, 0.19, 0.44 % |
+| VDD to 0 V for 100 ns or 5 us after READY, 100 ns edges (`supply_dips`) | READY falls 7.1 to 9.4 ns into the fall, and rises 13.9 to 14.5 us (100 ns dip) or 19.4 to 19.5 us (5 us dip) after it starts | 3.6 to 4.5 %, missed |
 
 A fall of VDD as steep as 100 ns to 0 V moves VOUT by 11 to 13 mV in the 7 to
 9 ns before READY is low (`doc/attempts/supply_dips.md`). Slower falls, down

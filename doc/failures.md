@@ -564,6 +564,8 @@ handling is not found.
 
 Fix so far: the supply-dip bench prints each event's figure on its own,
 with its own reference (the output over the 1 us before it), when READY was
-high as the event began and came back before the next one. The sag now has
-its figure at typical (0.31 %); the two dips, which are not met at any
-corner, have none there.
+high as the event began and came back before the next one, so the sag kept
+its figure at typical (0.31 %). With the output ramp floor then moved into
+the conversion, which shortened the AND2 that drives each output by up to
+0.7 ns, the clean-clone CI run came back after every event at every corner.
+Since the cause is not found, the fault may come back with other timing.
