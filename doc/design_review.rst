@@ -287,3 +287,10 @@ the E cases from a review of the plan for supply order and power-down.
        V2, or shielded), which the next drawing of the core takes up.
      - ``wakeup`` at every corner (rows ``wakeup_settle``,
        ``wakeup_ready_error``).
+   * - S1
+     - The datasheet claimed unity gain at codes 0000 and 0001, safe slow
+       VDD ramp with EN high, mid-code overload figures for every code, and
+       direct drive of a switched sampling capacitor.
+     - low
+     - Wording narrowed.
+     - No bench runs these cases.

@@ -2,11 +2,12 @@
 
 calroot is a second-order Butterworth lowpass hard macro for IHP SG13G2 with a
 200 kHz cut-off. It is the anti-alias filter ahead of a motor-drive
-current-sense ADC, so it is DC-coupled with unity gain, and it has power-down,
-a counted wake-up and a READY flag. The filter works in the square-root
-domain: each state is a voltage on a grounded 10 pF capacitor, fed by sums of
-geometric-mean currents sqrt(I0 Ix) that are linear in the gate voltages of
-MOS square-law expanders.
+current-sense ADC, so it is DC-coupled with unity gain once its trim code is
+written (codes 0000 and 0001 lie outside the working range), and it has
+power-down, a counted wake-up and a READY flag. The filter works in the
+square-root domain: each state is a voltage on a grounded 10 pF capacitor,
+fed by sums of geometric-mean currents sqrt(I0 Ix) that are linear in the
+gate voltages of MOS square-law expanders.
 
 The datasheet for integrators, with pins, wake-up timing, integration rules,
 every row's figure and the main curves, is `doc/datasheet.md`.
@@ -46,7 +47,7 @@ VCM clips the output low instead of tripping the boost against the loop.
 | VDDD | 1.08 to 1.32 V | sequencer supply |
 | VIN | VCM +/- 150 mV | input, 300 mVpp full scale |
 | VCM | 1.65 V at typical | input common mode for the sense amplifier |
-| VOUT | VIN at DC | drives the ADC's 2 pF |
+| VOUT | VIN at DC | drives a static 2 pF load |
 | EN, CLK | VDDD | enable (low is power-down), 10 MHz clock |
 | TRIM[3:0] | VDDD, static | cut-off trim |
 | READY | VDDD | output settled |
@@ -56,7 +57,10 @@ sequencer. Once EN, the sequencer's rail and BGOOD are all high, the clamp on
 both state nodes opens after 67 clock cycles and READY rises 63 cycles later.
 BGOOD falls when the bias is lost, a fast-fall detector on VDD (`vddwatch`)
 flags a steep VDD drop, and any of these or EN resets the sequencer at once,
-so READY falls and both intervals run again. The supplies may come up in any order.
+so READY falls and both intervals run again. The supplies may come up in any
+order with EN low, and EN should rise only once VDD is within 3.0 to 3.6 V:
+BGOOD compares bias currents only, so on a slow VDD ramp with EN high READY
+can rise before VDD reaches 3.0 V.
 
 ## Results
 
@@ -108,7 +112,7 @@ The design's own rows, all met but the two dip rows:
 | `eloop_damping`, each cell's E loop from its IB port | 0.4 | 0.70, 0.72, 0.68 | `eloop` |
 | `bias_loop`, beta-multiplier loop | 0.5 | 1 (real poles) at every corner | `bias_loop` |
 | `lshift_phase_margin`, LSHIFT through its replica | 45 deg | 57.0, 57.7, 55.6 deg | `lshift_loop` |
-| `overload_recovery_low` and `_high`, after 15 us at VCM -/+ 600 mV | 10 us | 7.3 to 9.7 us (slow worst) | `overload` |
+| `overload_recovery_low` and `_high`, after 15 us at VCM -/+ 600 mV | 10 us | 7.3 to 9.7 us at the mid code 1000b (slow worst there) | `overload` |
 | `overload_clip_low` and `_high`, VOUT step over VIN step | 0.25 | 0.49 to 1.00 | `overload` |
 | `powerdown_margin`, power-down held 20 % inside the limit | 1.6 uA | 0.107 uA | `powerdown` |
 | `powerdown_settled`, change between two windows after EN falls | 5 % | 3.3 % | `powerdown` |

@@ -3,9 +3,9 @@
 calroot is a second-order Butterworth lowpass filter macro for IHP SG13G2
 with a 200 kHz cut-off. It is meant to sit between a motor-drive phase-current
 sense amplifier and the ADC that samples it, as the anti-alias filter. It is
-DC-coupled with unity gain, drives the ADC's 2 pF sampling capacitor directly,
-and has a power-down mode, a 4-bit cut-off trim and a READY flag that tells the
-ADC when the output has settled after enable.
+DC-coupled with unity gain once its trim code is written, drives a static
+2 pF load, and has a power-down mode, a 4-bit cut-off trim and a READY flag
+that tells the ADC when the output has settled after enable.
 
 Inside, the filter works in the square-root domain. Each of the two states is
 a voltage on a grounded 10 pF MIM capacitor, charged by sums of geometric-mean
@@ -22,10 +22,10 @@ as 1/(RC) and one trim code per die holds it over temperature.
 | VSS | ground | 0 V | common ground and substrate |
 | VIN | input | VCM +/- 150 mV | filter input, DC-coupled, 300 mVpp full scale |
 | VCM | output | 1.66 V typical (1.79 V slow, 1.51 V fast) | common mode that the sense amplifier should use |
-| VOUT | output | equal to VIN at DC | filter output, for a capacitive load up to 2 pF |
+| VOUT | output | equal to VIN at DC | filter output, for a static capacitive load up to 2 pF (a switched sampling capacitor: Integration) |
 | EN | input | VDDD logic | high enables the macro, low is power-down (asynchronous) |
 | CLK | input | VDDD logic, 10 MHz | sequencer clock, may keep running in power-down |
-| TRIM[3:0] | input | VDDD logic, static | cut-off trim code, mid code 1000b |
+| TRIM[3:0] | input | VDDD logic, static | cut-off trim code, mid code 1000b; 0000 and 0001 lie outside the working range (Integration) |
 | READY | output | VDDD logic | high once VOUT has settled after enable |
 
 VCM values are the operating points of the model bench's signal-path runs at
@@ -39,7 +39,7 @@ the three corners (schematic blocks with the extracted core).
 | VDDD | 1.08 to 1.32 V |
 | junction temperature | -40 to 125 C |
 | input | VCM +/- 150 mV for the specified figures |
-| load on VOUT | 2 pF |
+| load on VOUT | 2 pF, static |
 | CLK | 10 MHz, 20 ns edges or faster |
 
 The corners used for every figure below are typical (tt, 3.3 V, 27 C, VDDD
@@ -72,9 +72,11 @@ EN in a normal wake-up, so READY rises about 14.4 us after EN.
 
 EN, BGOOD and the sequencer's rail together form an asynchronous reset. A drop
 of any of them, however short, closes the clamp and drops READY within a few
-nanoseconds, and both intervals run again from the next release. A late VDD,
-a slow bias start or a VDD fall of 0.6 V per us or faster therefore only
-delays READY. A slow sag below the core's headroom is not flagged yet.
+nanoseconds, and both intervals run again from the next release. A VDD that
+rises quickly after EN (in 1 us in the `late_vdd` bench), a slow bias start or
+a VDD fall of 0.6 V per us or faster therefore only delays READY. BGOOD
+compares bias currents only, so neither a slow sag below the core's headroom
+nor a slow VDD ramp with EN high (Integration) is flagged yet.
 The ADC should treat READY low as "do not convert".
 
 The sequencer's testbench (`seq_bench`) checks every output against a
@@ -93,12 +95,13 @@ line names the form it uses.
 
 ## Integration
 
-- The supplies may come up in any order. EN should be low while VDDD ramps,
-  which the SoC's register reset gives. With VDDD absent, the PD and CLAMP
+- The supplies may come up in any order with EN low. EN should be low while
+  VDDD ramps, which the SoC's register reset gives, and should rise only once
+  VDD is within its 3.0 to 3.6 V range: on a slow VDD ramp with EN high,
+  READY can rise before VDD reaches 3.0 V. With VDDD absent, the PD and CLAMP
   level shifters rest in the power-down state, so the analog part draws no
   bias current, and the sequencer's flops stay in reset until EN is high and
-  their switched rail is up. A VDD that comes up after EN only delays the
-  release, because BGOOD stays low until VDD has the core's headroom.
+  their switched rail is up.
 - Drive VIN around VCM. The sense amplifier should take its output common
   mode from the VCM pin, because VCM tracks the level shifter's operating
   point over process and temperature (about 280 mV from the fast to the slow
@@ -109,10 +112,18 @@ line names the form it uses.
   resistor is 16 + 6 code half units, so the cut-off goes roughly as
   64 / (16 + 6 code) of its mid-code value. Simulation puts typical dies at
   code 8, slow ones at code 5 and fast ones at code 12, and the code then holds
-  the cut-off within 170 to 230 kHz from -40 to 125 C.
+  the cut-off within 170 to 230 kHz from -40 to 125 C. Codes 0000 and 0001 lie
+  outside the working range: the bias current is then high enough that VCM
+  rises and the output loses unity gain. TRIM must therefore be written
+  before the output is used, and it is not a way to widen the bandwidth.
 - An input outside the range clips: VOUT follows VIN monotonically to the
   clip level on either side, and comes back within 3 mV of its earlier value
   within 10 us of the input returning after 15 us at VCM +/- 600 mV.
+- The output's figures are for a static 2 pF on VOUT. A sampling capacitor
+  that is discharged before each acquisition pulls VOUT and the output
+  follower's gate down at every sample, and is not settled within 1 % of full
+  scale at the end of a short (400 ns) acquisition. An ADC with such an input
+  needs a longer acquisition or a check of its own.
 - The drawn core carries no digital wire over its state capacitors, and the
   SoC's clocks and digital routing should stay off the macro as well.
 
@@ -168,8 +179,8 @@ finished design at each corner, made before the closing CI run.
 | eloop_damping, each cell's E loop | 0.4 | 0.70, 0.72, 0.68 | IP, core extracted | `eloop` |
 | trim_code_range, code chosen at 27 C | 2 to 13 | 8, 5, 12 | IP, core extracted | `trim` |
 | bias_loop, beta-multiplier loop | 0.5 | 1.0 (real poles) at every corner | IP, core extracted | `bias_loop` |
-| overload_recovery_low, after 15 us at VCM - 600 mV | 10 us | 8.36, 9.74, 7.27 us | IP, core extracted | `overload` |
-| overload_recovery_high, after 15 us at VCM + 600 mV | 10 us | 6.14, 7.48, 5.13 us | IP, core extracted | `overload` |
+| overload_recovery_low, after 15 us at VCM - 600 mV, mid code 1000b | 10 us | 8.36, 9.74, 7.27 us | IP, core extracted | `overload` |
+| overload_recovery_high, after 15 us at VCM + 600 mV, mid code 1000b | 10 us | 6.14, 7.48, 5.13 us | IP, core extracted | `overload` |
 | overload_clip_low, VOUT step over VIN step | 0.25 | 0.58, 0.49, 0.80 | IP, core extracted | `overload` |
 | overload_clip_high | 0.25 | 1.00, 0.99, 1.00 | IP, core extracted | `overload` |
 | overload_wrong_way, excursion against the input | 3 mV | 0.11, 0.00, 0.01 mV | IP, core extracted | `overload` |
@@ -228,7 +239,7 @@ settled value while READY is high, as a share of the 300 mVpp full scale.
 
 | case | behaviour | worst error (tt, slow, fast) |
 |---|---|---|
-| VDDD and EN up, VDD ramped 20 us after EN (`late_vdd`) | BGOOD rises 1.1 to 1.4 us after VDD, and READY follows the whole settling interval | 0.0093, 0.0070, 0.0040 % |
+| VDDD and EN up, VDD ramped in 1 us, 20 us after EN (`late_vdd`) | BGOOD rises 1.1 to 1.4 us after VDD, and READY follows the whole settling interval | 0.0093, 0.0070, 0.0040 % |
 | VDD up, VDDD ramped 8 us later with EN low, EN 1 us after VDDD (`late_vddd`) | PD and CLAMP rest asserted, READY stays below 0.9 % of VDDD until the output settles | 0.0093, 0.0070, 0.0040 % |
 | VDD down to 2.7 V for 5 us after READY, 1 us edges (`supply_dips`) | READY falls 150 to 270 ns into the sag and rises again 17.6 to 18.0 us after its start | 0.31, 0.19, 0.44 % |
 | VDD to 0 V for 100 ns or 5 us after READY, 100 ns edges (`supply_dips`) | READY falls 7.1 to 9.4 ns into the fall, and rises 13.9 to 14.5 us (100 ns dip) or 19.4 to 19.5 us (5 us dip) after it starts | 3.6 to 4.5 %, missed |
