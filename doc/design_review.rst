@@ -288,9 +288,9 @@ the E cases from a review of the plan for supply order and power-down.
      - ``wakeup`` at every corner (rows ``wakeup_settle``,
        ``wakeup_ready_error``).
    * - S1
-     - The datasheet claimed unity gain at codes 0000 and 0001, safe slow
-       VDD ramp with EN high, mid-code overload figures for every code, and
-       direct drive of a switched sampling capacitor.
+     - The datasheet claimed unity gain at codes 0000, 0001, a safe slow VDD
+       ramp with EN high, direct drive of a switched sampling capacitor;
+       overload rows lacked codes.
      - low
      - Wording narrowed.
-     - No bench runs these cases.
+     - None; ``make crossings`` runs overload at 5, 12.

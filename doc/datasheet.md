@@ -98,10 +98,10 @@ line names the form it uses.
 - The supplies may come up in any order with EN low. EN should be low while
   VDDD ramps, which the SoC's register reset gives, and should rise only once
   VDD is within its 3.0 to 3.6 V range: on a slow VDD ramp with EN high,
-  READY can rise before VDD reaches 3.0 V. With VDDD absent, the PD and CLAMP
-  level shifters rest in the power-down state, so the analog part draws no
-  bias current, and the sequencer's flops stay in reset until EN is high and
-  their switched rail is up.
+  READY can rise before VDD reaches 3.0 V (no bench runs a slow ramp). With
+  VDDD absent, the PD and CLAMP level shifters rest in the power-down state,
+  so the analog part draws no bias current, and the sequencer's flops stay in
+  reset until EN is high and their switched rail is up.
 - Drive VIN around VCM. The sense amplifier should take its output common
   mode from the VCM pin, because VCM tracks the level shifter's operating
   point over process and temperature (about 280 mV from the fast to the slow
@@ -114,16 +114,18 @@ line names the form it uses.
   code 8, slow ones at code 5 and fast ones at code 12, and the code then holds
   the cut-off within 170 to 230 kHz from -40 to 125 C. Codes 0000 and 0001 lie
   outside the working range: the bias current is then high enough that VCM
-  rises and the output loses unity gain. TRIM must therefore be written
-  before the output is used, and it is not a way to widen the bandwidth.
+  rises and the output loses unity gain (the `trim` bench does not run these
+  codes). TRIM must therefore be written before the output is used, and it is
+  not a way to widen the bandwidth.
 - An input outside the range clips: VOUT follows VIN monotonically to the
   clip level on either side, and comes back within 3 mV of its earlier value
   within 10 us of the input returning after 15 us at VCM +/- 600 mV.
 - The output's figures are for a static 2 pF on VOUT. A sampling capacitor
   that is discharged before each acquisition pulls VOUT and the output
   follower's gate down at every sample, and is not settled within 1 % of full
-  scale at the end of a short (400 ns) acquisition. An ADC with such an input
-  needs a longer acquisition or a check of its own.
+  scale at the end of a short (400 ns) acquisition (no bench runs a switched
+  load). An ADC with such an input needs a longer acquisition or a check of
+  its own.
 - The drawn core carries no digital wire over its state capacitors, and the
   SoC's clocks and digital routing should stay off the macro as well.
 
