@@ -204,7 +204,7 @@ On this machine, with one ngspice thread a run and up to eight runs at once:
 | `make thd-sweep` (model sweeps, three transistor `thd` points at tt) | about 15 min on three cores; `signoff sim` also runs the other THD rows' conditions at each point |
 | `make all` (netlists, sequencer, layout, model, operating-point guess) | about 1 min, most of it the guess's power-up transient |
 | `make crossings` (outside CI) | 27 min on eight cores, 167 CPU-minutes |
-| whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 18 min 1 s real and 90.4 CPU-minutes user on eight cores (`time .ci/run` in a fresh sibling clone with an empty HOME, with two single-run simulation jobs of other work running beside it); inside the 25-minute and 120 CPU-minute aims |
+| whole `.ci/run` on a clean clone (build, tests and `signoff run` of both configurations) | 17 min 37 s real and 97.7 CPU-minutes user (1.3 system) on eight cores (`/usr/bin/time -v bash .ci/run` in a fresh sibling clone with an empty HOME and nothing else running, 2026-12-25); inside the 30-minute and 150 CPU-minute limits |
 
 The kit's flip-flops need a charge tolerance of 1e-16 and a 2 ns step limit in
 ngspice, which makes the kit-cell sequencer about a thousand times slower than
